@@ -1,0 +1,47 @@
+*-----------------------------------------------------------------------
+* harness.inc
+* Sources and loads shared by the whole-circuit benches
+*-----------------------------------------------------------------------
+* The deck defines the sources ven and vdis and the load between vhv
+* and the ammeter node vhvl.
+
+.include spice/pump_chain.spice
+.include spice/metboost.spice
+
+* ------------------------------------------------------------ simulator
+* KLU factors the 2000-equation matrix about twice as fast as the default.
+* trtol 15 halves the time points for a pump about 2 % weaker than the
+* converged answer, which errs on the side of less headroom.
+.option klu trtol=15
+
+* ------------------------------------------------------------ supply
+* Every bench starts with uic from all nodes at 0 V, because the middle
+* nodes of the MIM pairs have no DC path and no operating point converges.
+* The supply ramps from 0 V, as at power-up, so that start is consistent.
+vsupply  vsup    0      pwl(0 0 200n {vdd})
+rsupply  vsup    vsupr  0.5
+vidd     vsupr   vdd    0
+
+* ------------------------------------------------------------ clock
+* 20 MHz with 1 ns edges, through the output resistance of its driver.
+vclk     clksrc  0      pulse(0 {vdd} 300n 1n 1n 24n 50n)
+rclk     clksrc  clk    500
+
+* ------------------------------------------------------------ enable and discharge
+ren      ensrc   en     1k
+rdis     dissrc  dis    1k
+
+* ------------------------------------------------------------ reference and bias
+* The bias source has its own supply, so it is left out of idd.
+rref     refsrc  vref   10k
+cref     vref    0      1p
+ibias    0       ibias  1u
+rbias    ibias   0      100meg
+
+* ------------------------------------------------------------ output
+cload    vhv     0      50p
+viload   vhv     vhvl   0
+cready   ready   0      10f
+
+* ------------------------------------------------------------ circuit
+xdut     vdd 0 clk en dis vref ibias vhv ready    metboost

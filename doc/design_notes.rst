@@ -1,0 +1,135 @@
+.. --------------------------------------------------------------------
+.. design_notes.rst
+.. Design failures met on the way, with cause and fix
+.. --------------------------------------------------------------------
+
+=====================
+metboost design notes
+=====================
+
+Each note records a failure seen in simulation or in the flow, its cause,
+and the fix that was kept. The figures name the bench and the corner that
+showed them.
+
+1 Pump chain and clock generator
+================================
+
+1.1 Operating point never converged
+   The middle node of every series MIM pair has no DC path, so ngspice's
+   gmin and source stepping failed, and with KLU the failing operating
+   point alone ran 1.25 M iterations (about 430 s). Every bench now starts
+   with ``uic`` from a state where all nodes are at 0 V and the supply
+   ramps from 0 V, which is also how the part powers up. Each middle node
+   then sits at the capacitive division of its pair.
+
+1.2 Pump node at -0.56 V at a drained start
+   With the clock running from time zero and a 2/0.5 precharge diode, the
+   first falling clock edge pushed a drained node to -0.56 V at ss_cold
+   (pump_start bench). The phases are now parked while the nodes
+   precharge, and the diode is 6/0.5. The node still dips to -0.18 V for a
+   few nanoseconds at ss_cold, because VHV charging from 0 V drains the
+   nodes before each falling edge. A wider diode gives little more (2 um
+   gave -0.34 V, 6 um gives -0.18 V).
+
+1.3 Output auxiliary device at 7.65 V gate-source
+   The first stress bench held VHV at 7.8 V with a source against a
+   drained chain. That state cannot occur in the part, because VHV only
+   rises as the chain fills. The stress figures are now taken on the whole
+   circuit, which starts from a drained chain and regulates.
+
+1.4 Non-overlap gaps of 1.1 ns at ff_hot
+   The real chain gives faster edges than the lumped loads first used, and
+   the gaps shrank. The sense inverters that set the gaps were lengthened
+   (PMOS L 2 um, NMOS L 2.5 um), which gives 1.33 ns at ff_hot and 3.8 ns
+   at ss_cold. A delay set by inverters cannot hold 2 ns across the
+   corners without costing transfer duty at ss_cold.
+
+1.5 Boosted gate lower than planned
+   Before the boost edge, the auxiliary device and its well junction pull
+   the transfer gate only to about one threshold below the output node,
+   not to the input node. The overdrive is therefore lower than the plan's
+   boost ratio gives, and the output gate peaks at 9.12 V at ff_hot with
+   VHV at 7.8 V instead of the 10.3 V planned. The pump still delivers
+   42.5 uA into 7.2 V at ss_cold against 31 uA (pump_drive bench).
+
+2 Divider and comparator
+========================
+
+2.1 Divider drew 0.76 uA instead of 1 uA
+   The kit's model gives about 386 kOhm for a 0.35 x 52.4 um unit, not
+   300 kOhm, because of its effective width and the current-crowding term
+   for narrow units. The unit length is 40.7 um.
+
+2.2 Input pair in triode behind PMOS diode loads
+   pfet_01v8 has a threshold near 1 V (Vsg 1.21 V at 6/3 and 2.5 uA, tt),
+   so a diode load holds the pair's drains about 0.55 V below VDD. With
+   the input at 1.2 V the pair had 0.05 V across it at tt, and the first
+   stage gained about 1.25. The NMOS pair needs folded or low-threshold
+   loads at the 1.2 V common mode.
+
+2.3 Comparator 2 to 5 times slower than its limits
+   The first comparator closed its hysteresis loop only after the first
+   inverter, so the decision node (a few fF times several MOhm) had to slew
+   in its linear range before regeneration began. It took 91 to 117 ns
+   for the 67 uV/ns ramp against 20 to 45 ns.
+
+2.4 Tap kicked at comparator start-up
+   The tail came up before the loads, and the collapse kicked the divider
+   tap by about 150 mV through the input device's gate capacitance.
+
+2.5 Lag read as 67 ns
+   The divider lag bench let the tap cross the threshold, and the decision
+   kicked the tap. The lag bench now holds vref at 1.3 V, so that no
+   decision happens during the ramp.
+
+3 Discharge stage and logic
+===========================
+
+3.1 Pull device at 6.3 V source-gate
+   The pg pull-down was too strong for a three-device clamp. A narrower
+   and longer cascode and a four-device pg stack hold it under 4.9 V.
+
+3.2 465 nA from VDD in the hold at ff_hot
+   The three-device pg clamp conducted with VDD across it at ff_hot. Four
+   devices give 32 nA.
+
+3.3 Latch started in the wrong state
+   From an ``.ic`` start the keeper alone could not overpower the latch.
+   A strong pull-down pulse armed by run flips it, and the benches start
+   from VHV equal to VDD.
+
+3.4 Yosys reported undriven outputs
+   The cells were unknown black boxes without pin directions. The
+   synthesis script now reads the Liberty with ``read_liberty -lib``
+   first.
+
+3.5 OpenROAD failed to read the technology LEF
+   A glob for the nominal technology LEF also matched another LEF of the
+   kit. The script names ``sky130_fd_sc_hd__nom.tlef``.
+
+4 Whole-circuit simulation
+==========================
+
+4.1 A 25 us regulation run had not finished after 9 CPU minutes
+   Three causes were found. The ``.tran`` step of 0.2 ns also set the
+   largest time step, so ngspice could never take longer steps during the
+   skip-mode pauses. The 25 separate res_xhigh_po units, each a
+   voltage-dependent behavioural resistor, took about 40 % of the device
+   evaluation time. The standard cells of the logic took about 40 % more.
+   The step is now 5 ns, the divider string is simulated as one
+   instance for each section between taps (which carries the same
+   mismatch, since the kit scales it with the root of the area), and the
+   truncation tolerance is relaxed (see 4.3).
+
+4.2 Every bench ran twice
+   A ``.control`` block that calls ``run`` in a batch-mode deck makes
+   ngspice run the analysis again after the block. Each control block now
+   ends with ``quit``.
+
+4.3 Accuracy of the relaxed time step
+   On the first 3 us of the ramp at tt, with a converged reference of
+   5.004 V at 3 us (trtol 1, 0.5 ns largest step, both trapezoidal and
+   Gear), the default trtol of 7 gave 4.936 V and trtol 15 gave 4.903 V,
+   about 2 % low, for 1.5 times fewer time points. Gear integration with
+   the relaxed tolerance gave 3.67 V and is not used. trtol 15 is used,
+   because it errs on the side of a weaker pump.

@@ -1,0 +1,135 @@
+.. --------------------------------------------------------------------
+.. design_review.rst
+.. Findings of the plan reviews and the runs that cover them
+.. --------------------------------------------------------------------
+
+=======================
+metboost design review
+=======================
+
+The plan was reviewed before design work began, in passes that were given
+only the requirements and the plan and that worked concrete cases through
+it. A second round of cases, found by reading the plan and the
+specification only, followed after the first circuits existed. Each
+finding below is given with its failing case, its severity, the fix taken
+and the bench or run that covers it. Figures name the run that made them.
+
+1 First review
+==============
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A 2 uA comparator with about 120 fF on its output trips 65 to
+       130 ns late on the 67 uV/ns tap ramp, and the skip gate then
+       waits up to 25 ns for an edge, so the ripple at ff_hot and 20 uA
+       reaches 150 to 210 mV.
+     - high
+     - Comparator biased at up to 10 uA with its positive feedback at
+       low-impedance nodes, hysteresis 2.5 mV, and delay limits of 30,
+       45 and 20 ns at tt, ss_cold and ff_hot for the real input ramps.
+       Ripple counted in whole packets with the edge wait.
+     - comparator_delay bench at the two input ramps (R1_STATUS); ripple
+       row at every corner.
+   * - R2
+     - With the comparator bias left on, the flops toggled by the bench
+       clock and a 375 kOhm load held at VDD, the shutdown current came
+       to 7.5 to 11.8 uA against 5 uA.
+     - high
+     - The comparator bias is cut and the clock is blocked at its first
+       gate while parked, and the shutdown figure is taken with no
+       resistive load.
+     - shutdown_current row at every corner (R2_STATUS).
+   * - R3
+     - One stage cell used for all sixteen positions gives the output
+       stage a boost ratio of 0.77, so its gate reaches 10.4 to 10.75 V
+       at ff_hot with VHV at 7.8 V, and the chain lacked its ninth
+       transfer device.
+     - high
+     - A separate output cell with a boost pair of 2 x 40 fF (ratio near
+       0.5) and nine transfer devices a chain.
+     - node_voltage row from the stress bench, which regulates at 7.8 V
+       (R3_STATUS).
+   * - R4
+     - res_xhigh_po units of 0.35 um give +-127 mV at VHV at 3 sigma.
+       Wide units would fix that, but their capacitance to substrate
+       makes the tap lag by 1 to 4 us, and VHV would overshoot above
+       7.8 V at no load.
+     - high
+     - 0.35 um units, compensation sized against the string's own
+       capacitance and the comparator input, and the window budget
+       carrying +-127 mV and the substrate term.
+     - divider_lag bench (R4_STATUS); vhv_max and vhv_min rows under
+       mismatch.
+   * - R5
+     - Judged on the schematic pump, which lacks the drawn node strays,
+       six rows that the specification wants extracted would read about
+       2 points of efficiency high.
+     - high
+     - Those rows stay in the pending list until the pump chain is drawn
+       and extracted, even where their schematic figure is met.
+     - signoff/pending.
+   * - R6
+     - With dis raised while enabled, the divider opened but the clock
+       kept running, so the pump ran at full rate into the pull-down
+       (about 136 uA) and VHV rested above VDD.
+     - low
+     - park = !en or dis in the logic, so dis stops the clock too.
+     - stress bench, dis raised from 12 to 14 us while regulating.
+   * - R7
+     - After a long shutdown the upper pump nodes start near 0 V, and the
+       first falling clock edge pushes them to about -0.9 V, forward
+       biasing each deep n-well to the substrate.
+     - low
+     - A diode-connected nfet_g5v0d10v5 from VDD on every pump node, and
+       the phases parked until enable.
+     - stress bench, lowest node printed (R7_STATUS).
+   * - R8
+     - The CPU budget left out the fault reruns, the longer decks and the
+       serial extraction and flow steps.
+     - medium
+     - Faults aimed at short benches, the power-down hold cut to 10 us,
+       and the run time of one whole-circuit run measured and recorded.
+     - R8_STATUS
+
+2 Second review
+===============
+
+The second round of cases is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The middle node of each MIM pair has no DC path. On silicon the
+       leakage of the two units sets its level, so an imbalance of about
+       20 % in the output boost pair (4.6 V a unit as planned) brings one
+       unit to 5.0 V. The stress bench starts from 0 V with lossless
+       capacitors and cannot show it.
+     - medium
+     - S1_FIX
+     - S1_COVER
+   * - S2
+     - The stress bench ran at the nominal 7.5 V, while divider and
+       comparator mismatch allow VHV up to 7.8 V, which lifts node 8 and
+       the boosted output gate by about 115 mV.
+     - medium
+     - The stress bench raises the reference to 1.248 V, so that VHV
+       regulates at 7.8 V at every corner, and takes all three rating
+       figures there.
+     - stress bench at every corner (S2_STATUS).

@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------
+# metboost/post.py
+# Figures of the whole-circuit benches, printed for sign-off
+# ----------------------------------------------------------------------
+"""Run after a bench deck, in the project root, with SIGNOFF_DIR set.
+
+    python3 -m metboost.post regulation|startup|powerdown [folder]
+
+Each figure is printed as `name = value`. Any fault in the data stops the
+script with a non-zero exit, so that the run fails rather than passing
+on a figure it never measured.
+"""
+
+import os
+import sys
+
+from metboost import measure
+from metboost.benchdata import read_table
+from metboost.measure import MeasureError
+
+TARGET_V = 7.5
+WINDOW_START_S = 15e-6
+WINDOW_STOP_S = 25e-6
+HOLD_S = 10e-6
+
+# ------------------------------------------------------------ column names
+TIME = "time"
+VHV = "v(vhv)"
+VDD = "v(vdd)"
+EN = "v(en)"
+IDD = "i(vidd)"
+ILOAD = "i(viload)"
+
+
+def _enable_edge(columns, rising):
+    vdd = columns[VDD]
+    level = 0.5 * float(vdd.max())
+    return measure.crossing(columns[TIME], columns[EN], level, rising=rising)
+
+
+def regulation(folder):
+    cols = read_table(os.path.join(folder, "regulation.txt"),
+                      [TIME, VHV, VDD, EN, IDD, ILOAD])
+    t = cols[TIME]
+    t_en = _enable_edge(cols, rising=True)
+    start, stop = t_en + WINDOW_START_S, t_en + WINDOW_STOP_S
+    vmax, vmin = measure.extremes(t, cols[VHV], start, stop)
+    idd = cols[IDD]
+    return {
+        "vhv_max_v": vmax,
+        "vhv_min_v": vmin,
+        "vhv_mean_v": measure.time_mean(t, cols[VHV], start, stop),
+        "error_pct": measure.regulation_error_pct(vmax, vmin, TARGET_V),
+        "ripple_mv": measure.ripple_mv(t, cols[VHV], start, stop),
+        "idd_ua": measure.time_mean(t, idd, start, stop) * 1e6,
+        "iload_ua": measure.time_mean(t, cols[ILOAD], start, stop) * 1e6,
+        "efficiency_pct": measure.efficiency_pct(
+            t, cols[VHV], cols[ILOAD], cols[VDD], idd, start, stop),
+    }
+
+
+def startup(folder):
+    cols = read_table(os.path.join(folder, "startup.txt"),
+                      [TIME, VHV, VDD, EN])
+    t_en = _enable_edge(cols, rising=True)
+    return {
+        "rise_us": measure.rise_time_us(cols[TIME], cols[VHV], cols[VDD],
+                                        t_en),
+    }
+
+
+def powerdown(folder):
+    cols = read_table(os.path.join(folder, "powerdown.txt"),
+                      [TIME, VHV, VDD, EN, IDD])
+    t = cols[TIME]
+    t_off = _enable_edge(cols, rising=False)
+    end = t_off + HOLD_S
+    if t[-1] < end:
+        raise MeasureError(f"the hold ends {(end - t[-1]) * 1e6:.3g} us "
+                           "before its 10 us")
+    return {
+        "fall_us": measure.fall_time_us(t, cols[VHV], cols[VDD], t_off),
+        "rest_mv": measure.rest_mv(t, cols[VHV], cols[VDD],
+                                   end - 1e-6, end),
+        "ishdn_ua": measure.time_mean(t, cols[IDD], end - 2e-6, end) * 1e6,
+    }
+
+
+BENCHES = {"regulation": regulation, "startup": startup,
+           "powerdown": powerdown}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+        for name, value in figures.items():
+            measure.finite(value, name)
+    except MeasureError as error:
+        print(f"post: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
