@@ -52,6 +52,34 @@ showed them.
    VHV at 7.8 V instead of the 10.3 V planned. The pump still delivers
    42.5 uA into 7.2 V at ss_cold against 31 uA (pump_drive bench).
 
+1.6 Output boost units at 4.1 V with no DC level
+   The middle node of each MIM pair takes its level from capacitive
+   division in simulation, but from the leakage of the two units on
+   silicon, which the kit does not model. The output boost pair reached
+   4.12 V a unit at ff_hot with VHV at 7.8 V (stress bench), so a
+   leakage imbalance of about 20 % with an ohmic law would bring one unit
+   to its 5.0 V rating. The output boost is now a stack of three equal
+   units with the same 18 fF in series. Its worst unit sits near 2.7 V,
+   and the worst unit of the whole chain is now a stage 8 pump unit at
+   3.55 V (stress bench, tt and ff_hot). The leakage of two matched
+   dielectrics rises steeply with voltage, which pulls a split toward equal
+   halves, but that cannot be simulated here and stays an open item.
+
+1.7 Shutdown current of 33.5 uA at ff_hot
+   The first full sign-off run found 33.5 uA into VDD with the part
+   disabled at ff_hot (powerdown bench), against 5 uA. An ammeter on each
+   block put 33.49 uA in the clock generator. It was subthreshold leakage
+   of the drivers' PMOS devices that are off while the phases are parked
+   low: a standard-threshold pfet_01v8 of 0.15 um length leaks about
+   92 nA/um at ff and 105 C, and each last ph1 or ph2 stage carried
+   160 um of it. The PMOS devices that are off while parked are now
+   pfet_01v8_hvt (0.03 nA/um), widened to keep the edges under 2 ns at
+   ss_cold, and the logic PMOS devices are 0.18 um long (0.46 nA/um). The
+   feedback inverters that set the gaps were shortened by about 20 % to
+   win back the delay. The clock generator now draws 0.056 uA parked at
+   ff_hot (clock_park bench), and its running overhead at tt rose from
+   54.8 to 55.9 uA.
+
 2 Divider and comparator
 ========================
 
@@ -75,12 +103,50 @@ showed them.
 
 2.4 Tap kicked at comparator start-up
    The tail came up before the loads, and the collapse kicked the divider
-   tap by about 150 mV through the input device's gate capacitance.
+   tap by about 150 mV through the input device's gate capacitance. In
+   the second comparator every mirror keeps its gate on the ibias diode
+   and is cut at its drain, so the bias is up in 3 to 5 ns, and a 27 fF
+   MIM from the tail returns the charge that the pair draws from fb. The
+   kick is now 4 to 7 mV once settled (comparator_hyst, all corners).
 
 2.5 Lag read as 67 ns
    The divider lag bench let the tap cross the threshold, and the decision
    kicked the tap. The lag bench now holds vref at 1.3 V, so that no
    decision happens during the ramp.
+
+2.6 Internal-hysteresis load rejected
+   The classic load of a diode and a cross-coupled pair wider than it
+   leaves the off side at VDD, and on a 67 uV/ns ramp that node must
+   travel about 0.3 V on tens of nA, which takes hundreds of ns. The
+   second comparator keeps every node low-impedance: a resistor-loaded
+   preamplifier (gain about 12), a gain stage whose cross-coupled pair is
+   half the width of its diodes so that it never latches, and an output
+   mirror. The hysteresis is a current of about 50 nA steered onto the
+   preamplifier node that holds the present decision. Delays are now 16,
+   16 and 18 ns for the ramp and 12, 12 and 13 ns for the step at tt,
+   ss_cold and ff_hot (comparator_delay).
+
+2.7 Offset of 7 mV sigma
+   The first-stage loads of the second comparator were pfet_01v8_lvt,
+   whose mismatch coefficient (10.9 mV um) is three times that of the
+   nfet_01v8 (3.36 mV um). Poly-resistor loads in a preamplifier ahead of
+   the low-threshold stage bring the sigma to about 1.4 mV (10 samples at
+   tt), so 3 sigma is about 4.3 mV against 5 mV.
+
+2.8 Off current of 5.7 uA and then 240 nA at ff_hot
+   The output mirror node floated to mid-rail while stopped and the
+   inverter after it drew crowbar current, so the node is now parked low.
+   The low-threshold mirrors then leaked about 0.1 uA each at zero
+   gate-source voltage, so a standard-threshold header cuts their
+   sources. The comparator draws 9.5 nA while stopped at ff_hot.
+
+2.9 Divider lag of 26 to 41 ns after the string was merged
+   Simulating each section as one instance (see 4.1) moved the string's
+   capacitance to substrate to the section ends, and the second comparator
+   loads the tap less than the first. The lag rose from under 4 ns to 26,
+   35 and 41 ns at ss_cold, tt and ff_hot. The lower compensation unit was
+   cut from 16 x 13 um to 16 x 11.9 um, which gives 4, 8 and 10 ns
+   (divider_lag).
 
 3 Discharge stage and logic
 ===========================
@@ -133,3 +199,12 @@ showed them.
    about 2 % low, for 1.5 times fewer time points. Gear integration with
    the relaxed tolerance gave 3.67 V and is not used. trtol 15 is used,
    because it errs on the side of a weaker pump.
+
+4.4 A clock generator node at -4.4 V
+   With trtol 15 the trapezoidal rule rang on a node between two series
+   PMOS devices that were both off, and one long step threw the node to
+   -4.4 V at 7.92 us in the stress bench at tt. The node has no DC path
+   and only femtofarads to hold it, so nothing damped the ringing. xmu 0.4
+   damps the trapezoidal rule, and the same node then stays above 0 V
+   over the whole 21 us sequence, for 7 % fewer time points.
+

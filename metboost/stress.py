@@ -13,7 +13,8 @@ After the run, ngspice has written one line per item to stress_items.txt:
 the highest and lowest voltage of every net, the largest gate-source
 voltage of every MOS (source taken as the lower terminal of an NMOS and
 the higher of a PMOS at each time step) and the largest voltage across
-every MIM unit. `figures` reduces them to the figures of the stress bench.
+every MIM unit. `figures` reduces them to the figures of the stress bench,
+and adds the lowest voltage of any pump node and of any net at all.
 Standard cells are not expanded, because their devices see no more than
 the logic supply; their pins are probed like any other net.
 """
@@ -27,6 +28,7 @@ from metboost.measure import MeasureError
 MOS = re.compile(r"^sky130_fd_pr__([np])fet_\w+$")
 MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$")
 GROUND = "0"
+PUMP_NODE = re.compile(r"^xdut\.xchain\.[ab]\d+$")
 ITEMS = "stress_items.txt"
 TOP = ("xdut", "metboost",
        ["vdd", GROUND, "clk", "en", "dis", "vref", "ibias", "vhv", "ready"])
@@ -203,14 +205,20 @@ def read_items(path):
 
 def figures(items):
     nodes, vgs, caps = items["node"], items["vgs"], items["cap"]
+    pump = [item for item in nodes if PUMP_NODE.match(item[0])]
+    if not pump:
+        raise MeasureError("no pump node among the items")
     high = max(nodes, key=lambda item: item[1])
     low = min(nodes, key=lambda item: item[2])
+    pump_low = min(pump, key=lambda item: item[2])
     gate = max(vgs, key=lambda item: item[1])
     cap = max(caps, key=lambda item: item[1])
     values = {"vnode_max_v": high[1], "vgs_max_v": gate[1],
-              "vcap_max_v": cap[1], "vnode_min_v": low[2]}
+              "vcap_max_v": cap[1], "vnode_min_v": low[2],
+              "vpump_min_v": pump_low[2]}
     worst = {"vnode_max_v": high[0], "vgs_max_v": gate[0],
-             "vcap_max_v": cap[0], "vnode_min_v": low[0]}
+             "vcap_max_v": cap[0], "vnode_min_v": low[0],
+             "vpump_min_v": pump_low[0]}
     return values, worst
 
 

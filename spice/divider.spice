@@ -26,7 +26,7 @@ XRLO    tap    vss    vss    sky130_fd_pr__res_xhigh_po_0p35 l=162.8
 * own capacitance to substrate and the comparator input, not as the bare ratio.
 XCHI    mid    top    sky130_fd_pr__cap_mim_m3_1 w=10  l=10
 XCMID   mid    tap    sky130_fd_pr__cap_mim_m3_1 w=10  l=9.1
-XCLO    tap    vss    sky130_fd_pr__cap_mim_m3_1 w=16  l=13
+XCLO    tap    vss    sky130_fd_pr__cap_mim_m3_1 w=16  l=11.9
 
 * ---- wire-load estimates
 * MIM bottom plates to substrate, about 0.04 fF/um2 (estimate)

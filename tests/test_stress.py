@@ -21,9 +21,9 @@ def fake_cells():
 
 def test_flatten_names_nets_as_ngspice_does():
     mos, mims, opaque = stress.flatten(fake_cells())
-    assert ("xdut.xin.xn1", "n", "vhv", "clk", "vref") in mos
+    assert ("xdut.xchain.xn1", "n", "vhv", "clk", "vref") in mos
     assert ("xdut.xp1", "p", "vhv", "en", "vref") in mos
-    assert ("xdut.xin.xc1", "vhv", "xdut.xin.mid") in mims
+    assert ("xdut.xchain.xc1", "vhv", "xdut.xchain.a1") in mims
     assert opaque == [("xdut.xlog", ["clk", "ready", "vdd", "0"])]
 
 
@@ -97,7 +97,7 @@ def test_probes_in_ngspice_give_known_maxima(tmp_path):
     assert values["vgs_max_v"] == pytest.approx(5.0, abs=1e-3)
     assert worst["vgs_max_v"] == "xdut.xp1"
     vgs = dict((name, value) for name, value in items["vgs"])
-    assert vgs["xdut.xin.xn1"] == pytest.approx(4.0, abs=1e-3)
+    assert vgs["xdut.xchain.xn1"] == pytest.approx(4.0, abs=1e-3)
     assert values["vnode_max_v"] == pytest.approx(5.0, abs=1e-3)
     # each MIM unit of the pair carries half of |vhv - 3|, largest at 0 V
     assert values["vcap_max_v"] == pytest.approx(1.5, abs=1e-2)
@@ -109,15 +109,26 @@ def write_items(path, lines):
 
 def test_figures_pick_the_worst_whichever_comes_first(tmp_path):
     base = ["# stress items", "node a 9.1 0.5", "node b 7.0 -0.2",
+            "node xdut.xchain.a3 5.0 0.9", "node xdut.xchain.b7 8.0 0.7",
             "vgs m1 3.0", "vgs m2 4.5", "cap c1 4.1", "cap c2 3.3",
-            "# end 6"]
-    for order in (base, [base[0]] + base[1:7][::-1] + [base[7]]):
+            "# end 8"]
+    for order in (base, [base[0]] + base[1:9][::-1] + [base[9]]):
         write_items(tmp_path / "items.txt", order)
         values, worst = stress.figures(stress.read_items(
             str(tmp_path / "items.txt")))
         assert values == {"vnode_max_v": 9.1, "vgs_max_v": 4.5,
-                          "vcap_max_v": 4.1, "vnode_min_v": -0.2}
+                          "vcap_max_v": 4.1, "vnode_min_v": -0.2,
+                          "vpump_min_v": 0.7}
         assert worst["vnode_min_v"] == "b"
+        assert worst["vpump_min_v"] == "xdut.xchain.b7"
+
+
+def test_figures_without_pump_nodes_fail(tmp_path):
+    write_items(tmp_path / "items.txt", [
+        "# stress items", "node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1",
+        "# end 3"])
+    with pytest.raises(MeasureError):
+        stress.figures(stress.read_items(str(tmp_path / "items.txt")))
 
 
 @pytest.mark.parametrize("lines", [
