@@ -19,6 +19,13 @@ yosys dfflibmap -liberty $liberty
 # Low-power isolation cells are kept out, because abc would otherwise pick them.
 yosys abc -liberty $liberty -dont_use *lpflow*
 yosys opt_clean -purge
+
+# The clock gate drives the clock pins of every flop. abc picks the
+# weakest AND for area, and its slow edge let a posedge flop take data at
+# a falling edge in one mismatch sample of the whole-circuit run, so the
+# gate is sized up to and2_4 here.
+yosys select -assert-count 1 w:gated_clk %ci1 t:sky130_fd_sc_hd__and2_* %i
+yosys chtype -set sky130_fd_sc_hd__and2_4 w:gated_clk %ci1 t:sky130_fd_sc_hd__and2_* %i
 yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys setundef -zero
 yosys splitnets
