@@ -11,10 +11,10 @@
 * ------------------------------------------------------------ simulator
 * KLU factors the 2000-equation matrix about twice as fast as the default.
 * trtol 15 halves the time points for a pump about 2 % weaker than the
-* converged answer, which errs on the side of less headroom. xmu 0.4 damps
-* the trapezoidal ringing that drove a floating stack node of the clock
-* generator to -4.4 V at the longer steps.
-.option klu trtol=15 xmu=0.4
+* converged answer, which errs on the side of less headroom. Damping the
+* trapezoidal rule with xmu cost the flops of the logic their state in
+* some mismatch samples, so it is left at its default.
+.option klu trtol=15
 
 * ------------------------------------------------------------ supply
 * Every bench starts with uic from all nodes at 0 V, because the middle

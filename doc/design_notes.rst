@@ -173,6 +173,18 @@ showed them.
    A glob for the nominal technology LEF also matched another LEF of the
    kit. The script names ``sky130_fd_sc_hd__nom.tlef``.
 
+3.6 Pump stalled in one mismatch sample
+   In the second full sign-off run, mismatch sample 5 of the regulation
+   bench at tt and 20 uA never pumped: VHV sagged to 0.95 V while want was
+   high. pclk stuck high, because the posedge flop of the skip gate took
+   its data at a falling edge of the gated clock, so both flops held
+   opposite values. abc had mapped the clock gate, which drives the clock
+   pins of all four flops, to the weakest AND cell. The same sample
+   pumped with trtol 7, or without xmu, so the race sits at the edge of
+   what the relaxed time step resolves, but the cure is the same on
+   silicon: the synthesis script now sizes the clock gate up to and2_4,
+   and the sample pumps with the relaxed step.
+
 4 Whole-circuit simulation
 ==========================
 

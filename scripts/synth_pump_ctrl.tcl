@@ -20,10 +20,9 @@ yosys dfflibmap -liberty $liberty
 yosys abc -liberty $liberty -dont_use *lpflow*
 yosys opt_clean -purge
 
-# The clock gate drives the clock pins of every flop. abc picks the
-# weakest AND for area, and its slow edge let a posedge flop take data at
-# a falling edge in one mismatch sample of the whole-circuit run, so the
-# gate is sized up to and2_4 here.
+# The clock gate drives the clock pins of all four flops, and abc picks
+# the weakest AND for area. It is sized up to and2_4 here, so the flops
+# get a sharp clock edge, as a clock tree would give them.
 yosys select -assert-count 1 w:gated_clk %ci1 t:sky130_fd_sc_hd__and2_* %i
 yosys chtype -set sky130_fd_sc_hd__and2_4 w:gated_clk %ci1 t:sky130_fd_sc_hd__and2_* %i
 yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
