@@ -173,17 +173,18 @@ showed them.
    A glob for the nominal technology LEF also matched another LEF of the
    kit. The script names ``sky130_fd_sc_hd__nom.tlef``.
 
-3.6 Pump stalled in one mismatch sample
+3.6 Pump stalled in mismatch samples
    In the second full sign-off run, mismatch sample 5 of the regulation
    bench at tt and 20 uA never pumped: VHV sagged to 0.95 V while want was
-   high. pclk stuck high, because the posedge flop of the skip gate took
-   its data at a falling edge of the gated clock, so both flops held
-   opposite values. abc had mapped the clock gate, which drives the clock
-   pins of all four flops, to the weakest AND cell. The same sample
-   pumped with trtol 7, or without xmu, so the race sits at the edge of
-   what the relaxed time step resolves, but the cure is the same on
-   silicon: the synthesis script now sizes the clock gate up to and2_4,
-   and the sample pumps with the relaxed step.
+   high, because the posedge flop of the skip gate took its data at a
+   falling edge, so the two flops held opposite values and pclk stuck
+   high. The clock gate, which abc had mapped to the weakest AND cell for
+   all four flop clocks, was sized up to and2_4. In the third run three
+   samples at ff_hot stalled the same way with the sharp clock edge. The
+   same decks pump with the default xmu, and with trtol 7, so the flops
+   lost their state to the damped integration of note 4.4 and not to a
+   fault of the logic. xmu is back at its default. The and2_4 clock gate
+   is kept, because a clock net with four flop loads wants a sharp edge.
 
 4 Whole-circuit simulation
 ==========================
@@ -217,6 +218,9 @@ showed them.
    PMOS devices that were both off, and one long step threw the node to
    -4.4 V at 7.92 us in the stress bench at tt. The node has no DC path
    and only femtofarads to hold it, so nothing damped the ringing. xmu 0.4
-   damps the trapezoidal rule, and the same node then stays above 0 V
-   over the whole 21 us sequence, for 7 % fewer time points.
-
+   damps the trapezoidal rule, and the node then stayed above 0 V, but the
+   damping cost the flops of the logic their state in one of the 36
+   regulation runs of one full run and in three of the next (note 3.6), so
+   it was dropped. The stress bench
+   therefore prints the lowest pump node (vpump_min_v) apart from the
+   lowest node of all (vnode_min_v), which this artifact can reach.

@@ -40,7 +40,10 @@ Limit                                 300       300
 ===================================== ========= =========
 
 The substrate coefficient was measured on the divider bench, where the tap
-reads 1.6 mV high (a gain of 6.241 instead of 6.25). The ripple terms come
+reads 1.6 mV high (a gain of 6.241 instead of 6.25). In the CI run of
+2026-12-21 the whole circuit held VHV between 7.351 V and 7.694 V at the
+mean plus or minus 3 sigma of 5 mismatch samples at every corner
+(schematic), inside the budgeted 7.32 V to 7.71 V. The ripple terms come
 from section 3. The divider dominates the window, and a trim is not needed
 while the divider term stays under about 200 mV.
 

@@ -31,7 +31,45 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each row at each corner, from the
+`make test` run on 2026-12-21 (signoff 1.6c). Every figure comes from the
+schematic, with estimated wire loads, because no block is drawn yet. The
+regulation rows under mismatch take the mean plus or minus 3 sigma of 5
+fixed-seed samples at 0 and 20 uA. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, low R and C) and ff_hot (ff, 1.98 V, 105 C,
+high R and C).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|-----|-------|----|---------|--------|
+| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.654 V | 7.638 V | 7.694 V |
+| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.356 V | 7.361 V | 7.351 V |
+| VHV lowest at 30 uA | at least 7.2 V | 7.446 V | 7.458 V | 7.443 V |
+| Regulation error at 20 uA | at most 4 % | 0.54 % | 0.52 % | 1.06 % |
+| Ripple at 20 uA | at most 150 mV (60 stretch) | 71 mV | 59 mV | 123 mV |
+| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 31.8 % | 32.4 % | 28.3 % |
+| Supply current at 20 uA | at most 800 uA at tt | 262 uA |  |  |
+| Enable to 90 % of the step | at most 10 us | 3.91 us | 6.71 us | 2.98 us |
+| Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.81 us | 0.78 us | 0.91 us |
+| VHV distance from VDD, disabled | at most 100 mV | 0.06 mV | 0.18 mV | 0.09 mV |
+| Shutdown supply current | at most 5 uA | 0.002 uA | -0.016 uA | 0.072 uA |
+| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.82 V | 8.71 V | 9.08 V |
+| Largest gate-source voltage | at most 5.5 V | 4.53 V | 4.99 V | 4.48 V |
+| Largest voltage across a MIM unit | at most 5.0 V | 3.55 V | 3.74 V | 3.50 V |
+| Comparator delay, 67 uV/ns ramp | 30 / 45 / 20 ns | 16.2 ns | 15.6 ns | 18.3 ns |
+| Comparator delay, 7 mV step | 30 / 45 / 20 ns | 11.6 ns | 11.0 ns | 12.9 ns |
+| Divider tap lag on a 0.42 mV/ns ramp | within +-20 ns | 7.8 ns | 3.6 ns | 9.8 ns |
+
+The stretch goals stand at an efficiency of 31.8 % at tt against 25 %
+(met) and a ripple of 71, 59 and 123 mV against 60 mV (met at ss_cold
+only). The rows that the specification asks for on the extracted pump are
+met on the schematic and stay open until the pump chain is drawn. The
+model, the logic bench and the flow are not built yet.
+
+![Regulation at tt](doc/regulation_tt.png)
+
+The plot shows the typical regulation run of the same CI run: VHV rising
+from VDD after enable and regulating at 7.5 V, and, over the last
+microsecond, the ph1 clock phase and pump node A4 in skip mode.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. A row that is not yet
 met, or is met only on the schematic where the specification asks for the
