@@ -80,6 +80,16 @@ showed them.
    ff_hot (clock_park bench), and its running overhead at tt rose from
    54.8 to 55.9 uA.
 
+1.8 Sense nodes kicked past the rails
+   In the stress bench the outputs of the long sense inverters (ph1fb and
+   ph2fb) swing from about -0.6 V to 2.5 V at ff_hot, 0.5 V beyond the
+   rails, because each phase edge couples through the large gate of the
+   next long device. The drain junctions clamp them, and no 1.8 V node
+   of the logic or clock generator rises above 2.5 V (CI run of
+   2026-12-21). This is not fixed yet. A small capacitor to ground on
+   each sense node, or a shorter device with a series resistor for the
+   delay, would cut the kick. The swing is listed as an open item.
+
 2 Divider and comparator
 ========================
 
