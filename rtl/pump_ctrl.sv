@@ -19,7 +19,6 @@ module pump_ctrl (
     logic gated_clk;
     logic rise_phase;
     logic fall_phase;
-    logic seen_high;
 
     // ------------------------------------------------------------ park
     assign park = !en || dis;
@@ -33,15 +32,15 @@ module pump_ctrl (
     // continuous-time comparator, and a synchroniser would add half a clock
     // period to the regulation loop delay. A late resolve only delays a pclk
     // edge, because pclk is the XOR of two flops that each change at their own edge.
-    always_ff @(posedge gated_clk or negedge en) begin
-        if (!en)
+    always_ff @(posedge gated_clk or negedge run) begin
+        if (!run)
             rise_phase <= 1'b0;
         else if (want)
             rise_phase <= !fall_phase;
     end
 
-    always_ff @(negedge gated_clk or negedge en) begin
-        if (!en)
+    always_ff @(negedge gated_clk or negedge run) begin
+        if (!run)
             fall_phase <= 1'b0;
         else if (want)
             fall_phase <= rise_phase;
@@ -50,18 +49,14 @@ module pump_ctrl (
     assign pclk = rise_phase ^ fall_phase;
 
     // ------------------------------------------------------------ ready flag
-    // Set only when want is seen low after it has been seen high, so a
-    // comparator that is still starting up cannot raise ready.
-    always_ff @(posedge gated_clk or negedge en) begin
-        if (!en) begin
-            seen_high <= 1'b0;
-            ready     <= 1'b0;
-        end else begin
-            if (want)
-                seen_high <= 1'b1;
-            if (seen_high && !want)
-                ready <= 1'b1;
-        end
+    // The comparator holds want low while stopped and raises it as soon as it
+    // runs, so the first falling edge of want after run rises is the first
+    // time VHV reaches the upper threshold.
+    always_ff @(negedge want or negedge run) begin
+        if (!run)
+            ready <= 1'b0;
+        else
+            ready <= 1'b1;
     end
 
 endmodule

@@ -18,9 +18,11 @@ yosys synth -top pump_ctrl -flatten
 yosys dfflibmap -liberty $liberty
 # Low-power isolation cells are kept out, because abc would otherwise pick them.
 yosys abc -liberty $liberty -dont_use *lpflow*
+# abc drives each flop reset from its own copy of the run gate.
+yosys opt_merge -share_all
 yosys opt_clean -purge
 
-# The clock gate drives the clock pins of all four flops, and abc picks
+# The clock gate drives the clock pins of both skip flops, and abc picks
 # the weakest AND for area. It is sized up to and2_4 here, so the flops
 # get a sharp clock edge, as a clock tree would give them.
 yosys select -assert-count 1 w:gated_clk %ci1 t:sky130_fd_sc_hd__and2_* %i

@@ -66,9 +66,11 @@ cready ready 0 10f
 .meas tran pclk_sixth_ns param='1e9*pclk_sixth_s'
 
 * ------------------------------------------------------------ ready
-* The two edges after enable see want low, so ready waits for a trip.
-.meas tran ready_early_v find v(ready) at=1345n
-.meas tran ready_s       trig v(clk) val='vdd/2' rise=28 targ v(ready) val='vdd/2' rise=1
+* ready rises when want first falls (1320 ns) and is cleared by run, so dis
+* from 1700 ns and en low from 2200 ns both clear it.
+.meas tran ready_early_v find v(ready) at=1300n
+.meas tran ready_s       trig v(want) val='vdd/2' fall=1 targ v(ready) val='vdd/2' rise=1
+.meas tran ready_dis_v   find v(ready) at=1750n
 .meas tran ready_clear_v find v(ready) at=2300n
 .meas tran ready_ns      param='1e9*ready_s'
 
