@@ -196,6 +196,22 @@ showed them.
    fault of the logic. xmu is back at its default. The and2_4 clock gate
    is kept, because a clock net with four flop loads wants a sharp edge.
 
+3.7 Latch at 5.24 V source-gate at ss, -40 C and 1.98 V
+   The pg pull-down cascode XMN1 (0.42/1) carried about twice its 1.62 V
+   current at ss, -40 C and 1.98 V, and the four-device pg clamp passed it
+   on. The stress bench at that crossing read 5.24 V on the latch device
+   XMP2 and 5.17 V on the pull device XMP3, against 4.99 V at ss_cold
+   (design review).
+   XMN1 is now 2 um long, which brings its current at the crossing back to
+   what the 1 um device drew at ss_cold: the pg clamp holds 4.91 V there
+   against 5.14 V before, and 4.71 V at ss_cold against 4.90 V
+   (discharge_fall). The stress bench now reads 5.01 V on XMP2 and 4.93 V
+   on XMP3 at the crossing (ss, -40 C, 1.98 V, res and cap low), and 4.80
+   and 4.71 V at ss_cold. The fall from
+   7.8 V to VDD + 0.5 V slows from 0.65, 0.62 and 0.74 us to 0.69, 0.65 and
+   0.82 us at tt, ss_cold and ff_hot (discharge_fall), against 2.5 us, and
+   the latch still flips both ways at every corner (discharge_latch).
+
 4 Whole-circuit simulation
 ==========================
 

@@ -11,12 +11,14 @@ XMP1  pg    gdiv  vhv   vhv  sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=8    ad=0.12
 XMP2  gdiv  pg    vhv   vhv  sky130_fd_pr__pfet_g5v0d10v5  w=0.42 l=8    ad=0.12 as=0.12 pd=1.4  ps=1.4
 
 * ------------------------------------------------------------ pull device
-* 0.6 to 0.9 us from 7.8 V to VDD + 0.5 V into 50 pF across corners
+* 0.5 to 0.8 us from 7.8 V to VDD + 0.5 V into 50 pF across corners
 XMP3  vdd   pg    vhv   vhv  sky130_fd_pr__pfet_g5v0d10v5  w=5    l=1    ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * ------------------------------------------------------------ pg pull-down
-* Narrow cascode limits the current that the pg clamp must carry
-XMN1  pg    vdd   pgc   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=1    ad=0.12 as=0.12 pd=1.4  ps=1.4
+* Narrow cascode limits the current that the pg clamp must carry. It is
+* 2 um long because its current doubles from 1.62 V to 1.98 V at ss and
+* -40 C, and at 1 um that lifted the clamp to 5.24 V on the latch.
+XMN1  pg    vdd   pgc   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=2    ad=0.12 as=0.12 pd=1.4  ps=1.4
 XMN2  pgc   park  vss   vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29 as=0.29 pd=2.6  ps=2.6
 
 * ------------------------------------------------------------ gdiv pull-down
