@@ -158,6 +158,19 @@ showed them.
    cut from 16 x 13 um to 16 x 11.9 um, which gives 4, 8 and 10 ns
    (divider_lag).
 
+2.10 Tap lag of the 25-unit string
+   The design review estimated that the drawn string of 25 units would
+   lead VHV by 18 to 27 ns. Simulated unit by unit (divider_units) with
+   the compensation of note 2.9, the string lags instead, by 13.0, 7.4 and
+   16.1 ns at tt, ss_cold and ff_hot, against 7.8, 3.6 and 9.8 ns for the
+   merged model (divider_lag). Inside a section each unit takes its charge
+   from both ends, in shares set by where it sits, so the spread
+   capacitance works against the compensation unit across that section,
+   while a merged section only loads its two ends. The 25 units also carry
+   the end extensions of every unit, about 9 % more capacitance. The lower
+   compensation unit of the drawn string is now 16 x 11.4 um, which
+   centres the lag at 0.5, -2.9 and 1.5 ns.
+
 3 Discharge stage and logic
 ===========================
 
@@ -201,16 +214,15 @@ showed them.
    current at ss, -40 C and 1.98 V, and the four-device pg clamp passed it
    on. The stress bench at that crossing read 5.24 V on the latch device
    XMP2 and 5.17 V on the pull device XMP3, against 4.99 V at ss_cold
-   (design review).
-   XMN1 is now 2 um long, which brings its current at the crossing back to
-   what the 1 um device drew at ss_cold: the pg clamp holds 4.91 V there
-   against 5.14 V before, and 4.71 V at ss_cold against 4.90 V
-   (discharge_fall). The stress bench now reads 5.01 V on XMP2 and 4.93 V
-   on XMP3 at the crossing (ss, -40 C, 1.98 V, res and cap low), and 4.80
-   and 4.71 V at ss_cold. The fall from
-   7.8 V to VDD + 0.5 V slows from 0.65, 0.62 and 0.74 us to 0.69, 0.65 and
-   0.82 us at tt, ss_cold and ff_hot (discharge_fall), against 2.5 us, and
-   the latch still flips both ways at every corner (discharge_latch).
+   (design review). XMN1 is now 2 um long, which brings its current at the
+   crossing back to what the 1 um device drew at ss_cold: the pg clamp
+   holds 4.91 V there against 5.14 V before, and 4.71 V at ss_cold against
+   4.90 V (discharge_fall). The stress bench now reads 5.01 V on XMP2 and
+   4.93 V on XMP3 at the crossing (ss, -40 C, 1.98 V, res and cap low),
+   and 4.80 and 4.71 V at ss_cold. The fall from 7.8 V to VDD + 0.5 V
+   slows from 0.65, 0.62 and 0.74 us to 0.69, 0.65 and 0.82 us at tt,
+   ss_cold and ff_hot (discharge_fall), against 2.5 us, and the latch
+   still flips both ways at every corner (discharge_latch).
 
 4 Whole-circuit simulation
 ==========================
@@ -250,3 +262,42 @@ showed them.
    it was dropped. The stress bench
    therefore prints the lowest pump node (vpump_min_v) apart from the
    lowest node of all (vnode_min_v), which this artifact can reach.
+
+4.5 The 25-unit string costs nine times the merged one
+   The cost was measured with ``.option acct`` in a deck of the divider
+   alone at tt: VHV pulsed between 7.3 and 7.8 V every 400 ns for 200 us,
+   with a largest step of 1 ns, so both strings took the same 206008 time
+   points. The same comparison was made on the regulation bench at tt and
+   20 uA, from a scratch copy of the cells in which divider held the 25
+   units. Each pair ran at the same time on the same loaded machine, so
+   the ratios count more than the seconds. The table below gives the
+   counts that ngspice reported.
+
+   ==================  ============  ==========  =========  =============  ==============
+   Deck                String        Iterations  Analysis   Per iteration  Of it, load
+   ==================  ============  ==========  =========  =============  ==============
+   divider alone       merged        413514      21.3 s     52 us          34 us
+   divider alone       25 units      413014      187.6 s    454 us         299 us
+   regulation, 20 uA   merged        171801      437.1 s    2.54 ms        2.03 ms
+   regulation, 20 uA   25 units      173162      652.0 s    3.77 ms        3.06 ms
+   ==================  ============  ==========  =========  =============  ==============
+
+   The 25 units add half to every whole-circuit run, while a regulation
+   run already takes more than its CPU budget (open item cpu_budget), and
+   they move the mean of VHV by only 0.6 mV (7.4928 V, against 7.4934 V
+   with the merged model). The whole-circuit benches therefore keep the
+   merged model, tuned on the 25 units. Its lower compensation unit is 16
+   x 11.6 um instead of 16 x 11.4 um, and its lower section 0.1 um longer
+   than its four units, because the kit applies its voltage coefficients
+   to the voltage across a whole instance. The divider_model bench runs
+   both strings side by side, and its rows hold the merged model within 2
+   ns of the lag and within 1 mV of the DC error of the 25 units. The
+   table below gives the figures of both (divider_model).
+
+   ===========  ===============  ===============  ================  ================
+   Corner       Lag, 25 units    Lag, merged      DC error, units   DC error, merged
+   ===========  ===============  ===============  ================  ================
+   tt           0.53 ns          0.47 ns          -10.26 mV         -10.13 mV
+   ss_cold      -2.91 ns         -2.51 ns         -10.20 mV         -10.07 mV
+   ff_hot       1.45 ns          1.04 ns          -10.32 mV         -10.09 mV
+   ===========  ===============  ===============  ================  ================

@@ -1,7 +1,7 @@
 divider tap lag under a VHV ramp and charge packets
 *-----------------------------------------------------------------------
 * divider_lag.sp
-* Divider tap against 4/25 of VHV in regulation
+* Tap of the 25-unit divider against 4/25 of VHV in regulation
 *-----------------------------------------------------------------------
 
 .param slope = 0.42e-3
@@ -23,7 +23,7 @@ IBIAS   vss    ibias  1u
 RBIAS   ibias  vss    100meg
 
 * ------------------------------------------------------------ devices under test
-XDIV    vhv    gdiv   tap    vss    divider
+XDIV    vhv    gdiv   tap    vss    divider_units
 * Comparator held running and kept on one side so that no decision kicks the tap
 XCMP    tap    vref   ibias  vdd    want   vdd    vss    comparator
 CWANT   want   vss    5f
