@@ -134,3 +134,86 @@ The second round of cases is listed in the table below.
        regulates at 7.8 V at every corner, and takes all three rating
        figures there.
      - stress bench at every corner (8.82, 8.71 and 9.08 V highest node, 4.53, 4.99 and 4.48 V gate-source and 3.55, 3.74 and 3.50 V across a MIM unit at tt, ss_cold and ff_hot).
+
+3 Floating MIM middle nodes
+===========================
+
+Finding T3 of the review of the first whole circuit is that the middle node
+of a series MIM pair has no DC path, so on silicon the leakage of its two
+units, not capacitive division, sets the split. The stress bench, which
+regulates VHV at 7.8 V, gives the largest voltage across each unit. The sum
+of the two units' largest voltages bounds the voltage across the pair. Both
+chains and the three corners (tt, ss_cold and ff_hot) were run, and the
+table below gives the worst of them for each stage position.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Stage
+     - Pump capacitor
+     - Boost capacitor
+     - Leakage ratio, pump pair
+     - Leakage ratio, boost pair
+   * - 1
+     - 1.99 V (ff_hot)
+     - 2.02 V (ff_hot)
+     - single unit
+     - single unit
+   * - 2
+     - 3.05 V (ff_hot)
+     - 2.83 V (ff_hot)
+     - single unit
+     - single unit
+   * - 3
+     - 3.35 V (ff_hot)
+     - 3.19 V (ff_hot)
+     - single unit
+     - single unit
+   * - 4
+     - 4.02 V (ss_cold)
+     - 3.85 V (ff_hot)
+     - single unit
+     - single unit
+   * - 5
+     - 4.84 V (ss_cold)
+     - 4.63 V (ss_cold)
+     - none
+     - none
+   * - 6
+     - 5.67 V (ss_cold)
+     - 5.47 V (ss_cold)
+     - 7.5
+     - 10.7
+   * - 7
+     - 6.52 V (ss_cold)
+     - 6.32 V (ss_cold)
+     - 3.3
+     - 3.8
+   * - 8
+     - 7.42 V (ss_cold)
+     - 7.19 V (ss_cold)
+     - 2.07
+     - 2.28
+   * - output
+     - no pump capacitor
+     - 8.01 V (ff_hot), stack of three
+     - no pump capacitor
+     - 3.3
+
+Stages 1 to 4 never put more than 4.5 V across a pump or boost capacitor,
+so they use the cell pump_stage_single, with one unit of the pair's
+capacitance for each (29.37 um and 5.29 um square). That removes their
+middle nodes and three quarters of their MIM area.
+
+The pairs of stages 5 to 8 remain. With an ohmic leakage law, the DC
+level of a middle node divides the pair voltage in the ratio of the two
+units' leakage resistances, and the worst case takes the pair's largest
+voltage as if it were DC. One unit then reaches its 5.0 V rating when its
+partner leaks r = 5.0 / (V - 5.0) times more than it does, where V is the
+pair voltage in the table. The stage 5 pairs stay under 5.0 V whatever
+the split. For the output stack, one unit reaches 5.0 V when each of the
+other two leaks 3.3 times more than it does. The smallest ratio is 2.07,
+on the stage 8 pump pair. The kit has no MIM leakage model, so whether
+matched units on silicon stay within a factor of two of each other cannot
+be simulated, and the finding stays open for these pairs.
