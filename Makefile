@@ -8,8 +8,8 @@ BUILD    := build
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic probes test pytest signoff regulation clean
-all: logic probes
+.PHONY: all setup logic probes layout test pytest signoff regulation clean
+all: logic probes layout
 
 # ------------------------------------------------------------ set-up
 # Python packages that the project imports; the EDA tools and signoff
@@ -51,6 +51,17 @@ probes: benches/stress_probes.inc
 benches/stress_probes.inc: $(filter-out spice/pump_ctrl.spice,$(wildcard spice/*.spice)) spice/pump_ctrl.spice metboost/stress.py
 	$(PYTHON) -m metboost.stress probes $(sort $(wildcard spice/*.spice)) > $@.tmp
 	mv $@.tmp $@
+
+# ------------------------------------------------------------ layout
+# klayout.db comes with the EDA tools' Python, not with requirements.txt.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CHAIN_GDS      := $(BUILD)/gds/pump_chain.gds
+
+layout: $(CHAIN_GDS)
+
+$(CHAIN_GDS) doc/pump_chain.png &: layout/pump_chain.py
+	mkdir -p $(dir $(CHAIN_GDS))
+	$(KLAYOUT_PYTHON) layout/pump_chain.py $(CHAIN_GDS) doc/pump_chain.png
 
 # ------------------------------------------------------------ logic
 CELLS         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
