@@ -19,12 +19,4 @@ XCB1   bmid1 boost sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 XCB2   bmid2 bmid1 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 XCB3   gate  bmid2 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 
-* ---- wire-load estimates
-* estimate: deep n-well to substrate under the stage's p-well
-CDNW   in    vss   60f
-* estimate: MIM bottom plates to substrate
-CBBB   boost vss   2f
-CBBM1  bmid1 vss   2f
-CBBM2  bmid2 vss   2f
-
 .ends pump_output

@@ -26,15 +26,4 @@ XCP2   out   pmid  sky130_fd_pr__cap_mim_m3_1 w=41.6 l=41.6
 XCB1   bmid  boost sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
 XCB2   gate  bmid  sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
 
-* ---- wire-load estimates
-* estimate: deep n-well to substrate under the stage's p-well
-CDNW   in    vss   60f
-* estimate: MIM bottom plates to substrate
-CBPP   pump  vss   70f
-CBPM   pmid  vss   70f
-CBBB   boost vss   4f
-CBBM   bmid  vss   4f
-* estimate: routing of the pump node
-CWIRE  out   vss   20f
-
 .ends pump_stage

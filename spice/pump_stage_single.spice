@@ -21,13 +21,4 @@ XMP    out   vdd   vdd   vss   sky130_fd_pr__nfet_g5v0d10v5 w=6   l=0.5 ad=3    
 XCP    out   pump  sky130_fd_pr__cap_mim_m3_1 w=29.37 l=29.37
 XCB    gate  boost sky130_fd_pr__cap_mim_m3_1 w=5.29  l=5.29
 
-* ---- wire-load estimates
-* estimate: deep n-well to substrate under the stage's p-well
-CDNW   in    vss   60f
-* estimate: MIM bottom plates to substrate, half the area of a pair unit
-CBPP   pump  vss   35f
-CBBB   boost vss   2f
-* estimate: routing of the pump node
-CWIRE  out   vss   20f
-
 .ends pump_stage_single
