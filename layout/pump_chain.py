@@ -36,10 +36,10 @@ W_TRANSFER = 10.0
 W_AUX = 1.0
 W_PRECHARGE = 6.0
 
-# Each half of a phase bus carries the edge current of four pump
-# capacitors, about 10 mA peak (7 pF in 2 ns at ss_cold), and the joining
-# strap twice that. 5 um of met4 keeps the drop on a bus under 30 mV;
-# the kit allows 14.9 mA/um RMS, far above the RMS current of either.
+# A phase bus carries 29 mA peak and 3.0 mA RMS (ph1 at ff_hot, extracted
+# chain driven by the clock generator, VHV held at 7.2 V), and each half
+# about half of that. 5 um of met4 keeps the drop along a half under
+# 30 mV at the peak, far inside the kit's 14.9 mA/um RMS.
 BUS_WIDTH = 5.0
 BUS_GAP = 1.5
 PUMP_STRAP = 3.0
