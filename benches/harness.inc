@@ -5,7 +5,6 @@
 * The deck defines the sources ven and vdis and the load between vhv
 * and the ammeter node vhvl.
 
-.include spice/pump_chain.spice
 .include spice/metboost.spice
 
 * ------------------------------------------------------------ simulator

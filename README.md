@@ -93,6 +93,7 @@ Two commands do all the set-up on a fresh machine.
 | Command           | What it does |
 |-------------------|--------------|
 | `make regulation` | the main job: the typical regulation run at 20 uA, and `doc/regulation_tt.png` with VHV, ph1 and pump node A4 |
+| `make layout`     | `build/gds/pump_chain.gds` and its picture `doc/pump_chain.png`, from `layout/pump_chain.py` |
 | `make test`       | rebuilds the generated netlists, runs the pytest cases and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
 `.ci/run` calls `make test`. While working on one bench at one corner, use
@@ -105,6 +106,7 @@ Two commands do all the set-up on a fresh machine.
 | `spice/`    | one subcircuit a file; `pump_ctrl.spice` is generated from `rtl/` |
 | `rtl/`      | the control logic in SystemVerilog |
 | `scripts/`  | Yosys and OpenROAD scripts that map the logic to standard cells |
+| `layout/`   | the klayout.db script that draws the pump chain |
 | `benches/`  | whole-circuit testbenches; `benches/blocks/` holds the block benches |
 | `metboost/` | waveform measurements, stress probes and plots in Python |
 | `tests/`    | pytest cases; `tests/cases/` holds inputs written for them |
