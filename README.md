@@ -71,6 +71,25 @@ The plot shows the typical regulation run of the same CI run: VHV rising
 from VDD after enable and regulating at 7.5 V, and, over the last
 microsecond, the ph1 clock phase and pump node A4 in skip mode.
 
+## Pump chain layout
+
+The pump chain is drawn flat by `layout/pump_chain.py` in 107,790 um2
+(270 x 399 um). Chain A and chain B are mirror images about the four pairs
+of phase buses in the middle, stage by stage, with stage 1 at the top.
+Each transfer and auxiliary device pair sits in its own p-well over its
+own deep n-well, and the MIM units lie over the devices. It passes both
+DRC decks and LVS (`signoff run signoff/pump.toml --only drc,lvs,pex`).
+The table below gives the output current of the extracted chain with its
+clock generator and VHV held at 7.2 V (pump_drive bench).
+
+| Corner | Output current | Limit |
+|--------|----------------|-------|
+| tt | 74.6 uA | at least 31 uA |
+| ss_cold | 36.7 uA | at least 31 uA |
+| ff_hot | 96.7 uA | at least 31 uA |
+
+![Pump chain layout](doc/pump_chain.png)
+
 Only `SIGNOFF PASS` from `signoff run` is signed off. A row that is not yet
 met, or is met only on the schematic where the specification asks for the
 extracted pump, stands in `signoff/pending` with its reason, and CI prints
