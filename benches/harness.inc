@@ -9,11 +9,10 @@
 
 * ------------------------------------------------------------ simulator
 * KLU factors the 2000-equation matrix about twice as fast as the default.
-* trtol 15 halves the time points for a pump about 2 % weaker than the
-* converged answer, which errs on the side of less headroom. Damping the
-* trapezoidal rule with xmu cost the flops of the logic their state in
-* some mismatch samples, so it is left at its default.
-.option klu trtol=15
+* The truncation tolerance is ngspice's own. Against a reference with trtol 1
+* and a largest step of 0.5 ns, trtol 15 read the mean of VHV 4 to 6 mV low
+* and the ripple at ff_hot 44 % high (design note 4.6).
+.option klu
 
 * ------------------------------------------------------------ supply
 * Every bench starts with uic from all nodes at 0 V, because the middle

@@ -90,6 +90,18 @@ showed them.
    each sense node, or a shorter device with a series resistor for the
    delay, would cut the kick. The swing is listed as an open item.
 
+1.9 Floating middle nodes in stages that need no pair
+   Every pump and boost capacitor was a series pair of MIM units, so each
+   stage had two middle nodes with no DC path, whose split on silicon is
+   set by leakage (finding T3 of the review of the first whole circuit).
+   In the stress bench with VHV at 7.8 V, no pump or boost capacitor of
+   stages 1 to 4 carries more than 4.02 V at any corner (stage 4 pump,
+   ss_cold). These stages now use pump_stage_single, with one unit of the
+   pair's capacitance for each capacitor, which removes eight middle nodes
+   a chain and three quarters of their MIM area. Stages 5 to 8 keep their
+   pairs, and the design review gives the leakage ratio at which each of
+   them would put 5.0 V on one unit.
+
 2 Divider and comparator
 ========================
 
@@ -224,6 +236,20 @@ showed them.
    ss_cold and ff_hot (discharge_fall), against 2.5 us, and the latch
    still flips both ways at every corner (discharge_latch).
 
+3.8 ready stayed high through a discharge
+   ready and the skip flops were cleared by en alone, so with dis raised
+   while regulating, ready stayed high while VHV was pulled to VDD, and
+   with en tied high the flops were never cleared (finding T7 of the review
+   of the first whole circuit). Every flop is now cleared by run. ready is
+   also simpler: it is one flop clocked by the falling edge of want, which
+   the comparator holds low while stopped and raises as soon as it runs,
+   so the first fall after run rises is the first time VHV reaches the
+   upper threshold. The logic maps to three flops instead of four, and to
+   139 transistors instead of 182. In pump_ctrl_tran at tt, ready rises
+   0.41 ns after want falls and is cleared by dis and by en. With two flop
+   loads left on it, the and2_4 clock gate of note 3.6 is more than the
+   net needs, and it is kept as it is.
+
 4 Whole-circuit simulation
 ==========================
 
@@ -301,3 +327,74 @@ showed them.
    ss_cold      -2.91 ns         -2.51 ns         -10.20 mV         -10.07 mV
    ff_hot       1.45 ns          1.04 ns          -10.32 mV         -10.09 mV
    ===========  ===============  ===============  ================  ================
+
+4.6 Figures that rested on the truncation tolerance
+   With trtol 15 a regulation run read the mean of VHV several mV low and
+   the ripple at ff_hot 44 % above a converged reference (finding T1 of the
+   review of the first whole circuit). The regulation bench at 20 uA was
+   run at tt and ff_hot with a reference (trtol 1, largest step 0.5 ns)
+   and with candidate settings, all trapezoidal, on the circuit with the
+   three-flop logic, the schematic chain with its wire-load estimates and
+   the first clock generator. Each run was 25.6 us long, and every figure
+   is taken over the window of the regulation bench (10 to 20 us after
+   enable). The packet is the rise of VHV over one half clock period of a
+   burst, corrected for the load droop of 10 mV, and a burst is a run of
+   such half periods. The table below gives the figures. Iterations count
+   the Newton iterations of the whole run, which track CPU time better than
+   seconds on a shared machine.
+
+   =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
+   Corner   Setting                      VHV mean   Ripple   Idd       Efficiency  Packet, mean     Packets a  Iterations
+                                                                                   and largest      burst
+   =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
+   tt       reference                    7.4972 V   70.7 mV  261.3 uA  31.94 %     31.8 / 33.8 mV   2.33 / 3   609824
+   tt       trtol 15, bypass             7.4937 V   81.7 mV  262.0 uA  31.82 %     31.6 / 54.6 mV   2.10 / 4   171650
+   tt       trtol 7                      7.4974 V   84.6 mV  262.0 uA  31.85 %     32.1 / 42.5 mV   2.26 / 3   237370
+   tt       trtol 7, bypass              7.4947 V   86.4 mV  260.0 uA  32.07 %     31.8 / 33.7 mV   2.20 / 3   237725
+   tt       trtol 7, bypass, chgtol      7.4918 V   76.9 mV  265.9 uA  31.34 %     32.3 / 41.7 mV   2.05 / 3   188031
+   tt       trtol 3, bypass, chgtol      7.4936 V   70.7 mV  260.3 uA  32.03 %     31.9 / 34.1 mV   2.18 / 3   231368
+   ff_hot   reference                    7.5026 V   88.1 mV  263.7 uA  28.84 %     42.6 / 44.1 mV   1.88 / 2   523217
+   ff_hot   trtol 15, bypass             7.4974 V   125.7 mV 270.4 uA  28.08 %     43.1 / 59.0 mV   1.86 / 3   135277
+   ff_hot   trtol 7                      7.5031 V   116.3 mV 266.1 uA  28.57 %     42.5 / 81.5 mV   1.84 / 3   185063
+   ff_hot   trtol 7, bypass              7.4973 V   128.1 mV 269.1 uA  28.21 %     43.5 / 82.5 mV   1.84 / 3   184117
+   ff_hot   trtol 7, bypass, chgtol      7.4945 V   91.7 mV  265.2 uA  28.60 %     42.4 / 44.3 mV   1.79 / 2   149378
+   ff_hot   trtol 3, bypass, chgtol      7.4794 V   214.1 mV 264.7 uA  28.55 %     42.4 / 48.3 mV   1.94 / 6   200565
+   =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
+
+   chgtol here is 1e-13, ten times the default. Only ngspice's default
+   truncation tolerance (trtol 7, no bypass) holds the mean of VHV within
+   5 mV and the supply current and efficiency within 3 % at both corners,
+   and it is what the benches use. Its ripple reads 20 % and 32 % above the
+   reference. The packet heights agree within 0.5 mV, and the bursts take
+   the same two or three packets, so the difference is where the worst
+   burst falls in the window. The largest step at ff_hot, 81.5 mV, is two
+   packets 13 ns apart: want fell within the aperture of the falling-edge
+   skip flop, which resolved late and gave pclk a short phase. That is a
+   real event of an unsynchronised skip gate, and the reference simply
+   did not meet it in its window, so the default setting gives the truer
+   worst case. A larger chgtol saves a fifth of the iterations but lets a
+   burst at ff_hot run on for six packets, and bypass moved the mean at
+   ff_hot by 5.3 mV, so neither is used. The default costs 1.4 times the
+   iterations of trtol 15.
+
+4.7 A regulation run costs three times its CPU budget
+   A 25.6 us regulation run at tt with the four-flop logic and trtol 15
+   took 573 CPU-s on this machine with one other run beside it (171309
+   iterations, 26454 time points), against 3 CPU minutes. The cost was
+   taken apart with ngspice's own counters. The device load is 81 % of
+   the time, at 2.7 ms an iteration. Blocks simulated alone with a fixed
+   0.05 ns step put 1.01 ms an iteration in the logic's 182 transistors,
+   0.33 ms in the clock generator, 0.19 ms in the chain and 0.29 ms in
+   divider, comparator and discharge. The logic's special_nfet devices are
+   not the cause: with them swapped for nfet_01v8 the load time was the
+   same. In regulation a half-idle clock period takes 30 time points,
+   almost all for the two edges of clk through the logic, and a period
+   with a packet takes 64. The CPU time of a run also varies by up to two
+   times with the load of the machine, because the cores share their
+   caches, so the counts above are the figures to compare.
+   Three steps were taken. The logic went to three flops (note 3.8), which
+   cut its load by 27 %. The regulation bench ends at 20.6 us, because its
+   figures are taken from 10 to 20 us after enable, which cuts a fifth.
+   The default truncation tolerance of note 4.6 adds 40 %. A regulation
+   run therefore still costs about three times its budget, and the open
+   item cpu_budget keeps the figures.

@@ -32,6 +32,9 @@ PUMP_NODE = re.compile(r"^xdut\.xchain\.[ab]\d+$")
 ITEMS = "stress_items.txt"
 TOP = ("xdut", "metboost",
        ["vdd", GROUND, "clk", "en", "dis", "vref", "ibias", "vhv", "ready"])
+# Cells drawn as one flat layout. The benches simulate their extracted
+# netlist, which names a net n of an instance x1 inside them x1_n.
+FLAT = ("pump_chain",)
 
 
 # ------------------------------------------------------------ netlist reading
@@ -76,23 +79,17 @@ def read_subcircuits(texts):
 
 # ------------------------------------------------------------ flattening
 
-def flatten(cells, top=TOP):
+def flatten(cells, top=TOP, flat=FLAT):
     """Kit devices under the top instance, with flattened net names.
 
     Returns (mos, mims, opaque): mos as (path, 'n' or 'p', d, g, s),
     mims as (path, c0, c1), opaque as (path, nets) of the kit's resistors
-    and standard cells, which are not expanded.
+    and standard cells, which are not expanded. Inside a cell named in
+    flat, nets below its own level take the extracted names (x1_n).
     """
     mos, mims, opaque = [], [], []
 
-    def net_name(path, local, ports):
-        if local == GROUND:
-            return GROUND
-        if local in ports:
-            return ports[local]
-        return f"{path}.{local}"
-
-    def walk(path, cell, nets):
+    def walk(path, prefix, cell, nets, inside_flat):
         if cell not in cells:
             raise MeasureError(f"subcircuit {cell} is not defined")
         formal, body = cells[cell]
@@ -100,26 +97,36 @@ def flatten(cells, top=TOP):
             raise MeasureError(f"{path}: {cell} has {len(formal)} ports, "
                                f"the instance gives {len(nets)}")
         ports = dict(zip(formal, nets))
+        inside_flat = inside_flat or cell in flat
+
+        def net_name(local):
+            if local == GROUND:
+                return GROUND
+            if local in ports:
+                return ports[local]
+            return prefix + local
+
         for name, nodes, child in body:
             here = f"{path}.{name}"
-            flat = [net_name(path, node, ports) for node in nodes]
+            flat_nets = [net_name(node) for node in nodes]
             kind = MOS.match(child)
             if kind:
-                if len(flat) != 4:
+                if len(flat_nets) != 4:
                     raise MeasureError(f"{here}: a MOS needs d g s b")
-                mos.append((here, kind.group(1), flat[0], flat[1], flat[2]))
+                mos.append((here, kind.group(1), *flat_nets[:3]))
             elif MIM.match(child):
-                if len(flat) != 2:
+                if len(flat_nets) != 2:
                     raise MeasureError(f"{here}: a MIM needs two plates")
-                mims.append((here, flat[0], flat[1]))
+                mims.append((here, flat_nets[0], flat_nets[1]))
             elif child.startswith("sky130_fd_sc_") or child.startswith(
                     "sky130_fd_pr__"):
-                opaque.append((here, flat))
+                opaque.append((here, flat_nets))
             else:
-                walk(here, child, flat)
+                below = prefix + name + "_" if inside_flat else here + "."
+                walk(here, below, child, flat_nets, inside_flat)
 
     name, cell, nets = top
-    walk(name, cell, list(nets))
+    walk(name, name + ".", cell, list(nets), False)
     return mos, mims, opaque
 
 

@@ -27,6 +27,14 @@ def test_flatten_names_nets_as_ngspice_does():
     assert opaque == [("xdut.xlog", ["clk", "ready", "vdd", "0"])]
 
 
+def test_flat_cell_names_inner_nets_as_extracted():
+    mos, mims, _ = stress.flatten(fake_cells(), flat=("inner",))
+    assert ("xdut.xchain.xc1", "vhv", "xdut.xchain.a1") in mims
+    mos, mims, _ = stress.flatten(fake_cells(), flat=("metboost",))
+    assert ("xdut.xchain.xc1", "vhv", "xdut.xchain_a1") in mims
+    assert ("xdut.xchain.xn1", "n", "vhv", "clk", "vref") in mos
+
+
 def test_undefined_cell_fails():
     cells = fake_cells()
     del cells["inner"]
