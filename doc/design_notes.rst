@@ -82,13 +82,69 @@ showed them.
 
 1.8 Sense nodes kicked past the rails
    In the stress bench the outputs of the long sense inverters (ph1fb and
-   ph2fb) swing from about -0.6 V to 2.5 V at ff_hot, 0.5 V beyond the
-   rails, because each phase edge couples through the large gate of the
-   next long device. The drain junctions clamp them, and no 1.8 V node
-   of the logic or clock generator rises above 2.5 V (CI run of
-   2026-12-21). This is not fixed yet. A small capacitor to ground on
-   each sense node, or a shorter device with a series resistor for the
-   delay, would cut the kick. The swing is listed as an open item.
+   ph2fb) swung from about -0.6 V to 2.5 V at ff_hot, 0.5 V beyond the
+   rails, because each phase edge coupled about half the gate charge of the
+   next long device into a node of about 11 fF. The clock_phases bench
+   showed -0.29 V to 2.27 V on ph1fb at ff_hot with the lumped loads, under
+   the trapezoidal rule, tight tolerances and Gear alike, so the kick was
+   real. The long inverters are gone. Each phase now reaches its sense node
+   through a res_high_po resistor, with a small MIM on ph1 and ph2, and the
+   sense node drives only gates whose sources sit on a rail. The RC is
+   longest at ff_hot, where res and cap are high and the logic is fast, and
+   shortest at ss_cold, so the gaps now hold 2.10, 2.53 and 2.19 ns at tt,
+   ss_cold and ff_hot against 1.64, 2.45 and 1.39 ns before (clock_phases),
+   and the transfer duty of ph3 at ss_cold rose from 32.1 % to 33.0 %
+   (clock_park). With the real chain (pump_drive) the gaps are 1.94, 2.31
+   and 2.45 ns against 1.51, 2.33 and 1.22 ns, and the output current at
+   ss_cold rose from 41.4 to 42.3 uA. The sense nodes stay within -0.05 V
+   and VDD at every corner, and within -0.08 V and 1.98 V in the stress
+   bench at ff_hot, where ph1fb had reached 2.48 V.
+
+1.9 Floating stack nodes in the clock logic
+   The NOR gates of the first clock generator stacked two or three PMOS
+   devices. The nodes between them (stack_g1, stack_g2, stack_s1 to
+   stack_s4 and tail_s1 to tail_s4) had no DC path whenever both devices
+   were off, and the trapezoidal rule with a loose truncation tolerance
+   threw them as far as -4.4 V (note 4.4). In the stress bench at ff_hot,
+   stack_g1 read -2.74 V. Every gate now takes the source of its pull-up
+   PMOS from a driven node (parkb, run1, run2, a sense inverter output)
+   instead of from a series device, with an NMOS on the other input to pull
+   the output fully low. No node of the clock generator is left between two
+   off devices, and the block has 62 MOS devices, four resistors and two
+   MIM units instead of 80 MOS devices. The lowest node of the stress bench
+   at ff_hot is now kbias of the discharge stage (-0.36 V, as before).
+
+1.10 Sense nodes of ph3 and ph4 kicked by a switching source
+   In the first RC version, the PMOS of each reset gate had its gate on
+   sense3 or sense4 and its source on the switching stop1 or stop2 node.
+   Its channel charge coupled into the sense node, which has no MIM, and
+   sense4 fell to -0.23 V, which put 2.21 V across XPE2 at ff_hot
+   (clock_phases). ph3 and ph4 now get their own small sense inverters, and
+   the reset gates take their sources from those.
+
+1.11 Logic node ringing at ff_hot
+   With run1 and run2 driven by 2 um PMOS devices, reset1 fell so fast that
+   the trapezoidal rule rang it to -0.10 V while run1 overshot to 2.04 V,
+   which put 2.14 V across XNE1b at ff_hot (clock_phases, default
+   tolerance). With reltol 1e-4 and trtol 1 the same node went only to
+   -0.025 V, and with Gear to -0.015 V. The run PMOS devices are now 0.7 um
+   wide, and the largest voltage across any 1.8 V device of the block is
+   1.93, 1.71 and 2.09 V at tt, ss_cold and ff_hot. The bench prints the
+   excursions of the sense nodes and of the logic nodes that ring
+   (sense_min_v, sense_max_v, logic_min_v, logic_max_v).
+
+1.12 Running current read with 2 uA of scatter
+   The first RC version read 75.0 uA of driver_ua against 73.5 uA for the
+   old clock generator at ff_hot (clock_phases), because its sense nodes
+   held about 70 fF and its sense inverters drew crowbar current over the
+   slow RC edge. A sweep of the sense resistor from 135 to 160 um then gave
+   driver_ua of 72.1, 72.9, 74.3, 74.2 and 72.3 uA, which is numerical
+   scatter of the default tolerance and not a trend. With reltol 1e-4 and
+   trtol 1 the sweep was monotonic. The MIM of ph1 and ph2 was cut to 1.6
+   um square, ph3 and ph4 lost theirs, and the sense inverters and reset
+   gates were narrowed. At reltol 1e-4 and trtol 1 the block now draws
+   52.5, 43.8 and 68.9 uA beyond the load charge at tt, ss_cold and ff_hot,
+   against 56.1, 46.9 and 70.2 uA before (clock_phases).
 
 2 Divider and comparator
 ========================

@@ -5,74 +5,82 @@
 
 .subckt clock_gen pclk park ph1 ph2 ph3 ph4 vdd vss
 
-* ------------------------------------------------------------ input buffers
+* ------------------------------------------------------------ clock and park inputs
 * The logic PMOS are drawn at L = 0.18 um. At L = 0.15 um the ff model
 * leaks about 90 nA/um at 105 C, 200 times more, and the parked gates would
 * then draw about 1 uA on their own.
 XPI1   clkb     pclk     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XNI1   clkb     pclk     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XPI2   clk      clkb     vdd      vdd      sky130_fd_pr__pfet_01v8      w=2    l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XNI2   clk      clkb     vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XPI3   parkb    park     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNI3   parkb    park     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XPI4   parked   parkb    vdd      vdd      sky130_fd_pr__pfet_01v8      w=2    l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XNI4   parked   parkb    vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XPI2   parkb    park     vdd      vdd      sky130_fd_pr__pfet_01v8      w=2    l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XNI2   parkb    park     vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ------------------------------------------------------------ phase feedback
-* The first inverter of each sense pair is long and weak. Its delay sets the
-* non-overlap gaps, because every phase waits for its neighbour's own output.
-XPF1a  ph1fb    ph1      vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=1.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNF1a  ph1fb    ph1      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=1.9   ad=0.122 as=0.122 pd=1.42  ps=1.42
-XPF1b  ph1f     ph1fb    vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNF1b  ph1f     ph1fb    vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XPF2a  ph2fb    ph2      vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=1.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNF2a  ph2fb    ph2      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=1.9   ad=0.122 as=0.122 pd=1.42  ps=1.42
-XPF2b  ph2f     ph2fb    vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNF2b  ph2f     ph2fb    vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XPF3a  ph3fb    ph3      vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.5  l=1.25  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XNF3a  ph3fb    ph3      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=1.25  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XPF3b  ph3f     ph3fb    vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNF3b  ph3f     ph3fb    vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XPF4a  ph4fb    ph4      vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.5  l=1.25  ad=0.145 as=0.145 pd=1.58  ps=1.58
-XNF4a  ph4fb    ph4      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=1.25  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XPF4b  ph4f     ph4fb    vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNF4b  ph4f     ph4fb    vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+* ------------------------------------------------------------ gated clock halves
+* run1 is clk and not park, run2 is not clk and not park. A gate here and
+* below takes the source of a PMOS from a driven node instead of stacking
+* two devices, so no node is ever left between two off devices (design
+* note 1.9). The run PMOS are narrow to soften the run edges. At w = 2 the
+* sharper run1 edge put 2.14 V across XNE1b at ff_hot (clock_phases bench),
+* most of it trapezoidal ringing of reset1.
+XPR1   run1     clkb     parkb    vdd      sky130_fd_pr__pfet_01v8      w=0.7  l=0.18  ad=0.203 as=0.203 pd=1.98  ps=1.98
+XNR1a  run1     clkb     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNR1b  run1     park     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XPR2   run2     pclk     parkb    vdd      sky130_fd_pr__pfet_01v8      w=0.7  l=0.18  ad=0.203 as=0.203 pd=1.98  ps=1.98
+XNR2a  run2     pclk     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNR2b  run2     park     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-* ------------------------------------------------------------ non-overlap logic
-* Park enters every phase gate directly, so all four phases fall together
-* whether or not the clock runs.
-XPG1a  stack_g1 clk      vdd      vdd      sky130_fd_pr__pfet_01v8      w=2    l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XPG1b  set1     ph3f     stack_g1 vdd      sky130_fd_pr__pfet_01v8      w=2    l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XNG1a  set1     clk      vss      vss      sky130_fd_pr__nfet_01v8      w=0.7  l=0.15  ad=0.203 as=0.203 pd=1.98  ps=1.98
-XNG1b  set1     ph3f     vss      vss      sky130_fd_pr__nfet_01v8      w=0.7  l=0.15  ad=0.203 as=0.203 pd=1.98  ps=1.98
-XPG2a  stack_g2 clkb     vdd      vdd      sky130_fd_pr__pfet_01v8      w=2    l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XPG2b  set2     ph4f     stack_g2 vdd      sky130_fd_pr__pfet_01v8      w=2    l=0.18  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XNG2a  set2     clkb     vss      vss      sky130_fd_pr__nfet_01v8      w=0.7  l=0.15  ad=0.203 as=0.203 pd=1.98  ps=1.98
-XNG2b  set2     ph4f     vss      vss      sky130_fd_pr__nfet_01v8      w=0.7  l=0.15  ad=0.203 as=0.203 pd=1.98  ps=1.98
-XPS1a  stack_s1 set1     vdd      vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS1b  tail_s1  ph2f     stack_s1 vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS1c  s1       parked   tail_s1  vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XNS1a  s1       set1     vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS1b  s1       ph2f     vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS1c  s1       parked   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XPS2a  stack_s2 set2     vdd      vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS2b  tail_s2  ph1f     stack_s2 vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS2c  s2       parked   tail_s2  vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XNS2a  s2       set2     vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS2b  s2       ph1f     vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS2c  s2       parked   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XPS3a  stack_s3 clkb     vdd      vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS3b  tail_s3  ph1fb    stack_s3 vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS3c  s3       parked   tail_s3  vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XNS3a  s3       clkb     vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS3b  s3       ph1fb    vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS3c  s3       parked   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XPS4a  stack_s4 clk      vdd      vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS4b  tail_s4  ph2fb    stack_s4 vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XPS4c  s4       parked   tail_s4  vdd      sky130_fd_pr__pfet_01v8      w=3    l=0.18  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XNS4a  s4       clk      vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS4b  s4       ph2fb    vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XNS4c  s4       parked   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* ------------------------------------------------------------ phase sense
+* A poly RC on each phase sets the non-overlap gaps. Its res and cap are
+* both high at ff_hot, where the logic is fast, so the gaps spread less
+* over the corners than with an inverter delay, and the passive sense node
+* cannot be kicked past the rails. Each sense node drives only gates whose sources
+* sit on a rail, because a device over a switching source couples its
+* channel charge into the weak node. ph3 and ph4 need a shorter RC, which
+* the stray of their resistors and the gates they drive give without a MIM.
+XRS1   ph1      sense1   vss      sky130_fd_pr__res_high_po_0p35 l=140
+XRS2   ph2      sense2   vss      sky130_fd_pr__res_high_po_0p35 l=140
+XRS3   ph3      sense3   vss      sky130_fd_pr__res_high_po_0p35 l=150
+XRS4   ph4      sense4   vss      sky130_fd_pr__res_high_po_0p35 l=150
+* MIM bottom plates on vss
+XCS1   sense1   vss      sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCS2   sense2   vss      sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* The sense inverters are small, because their slow input keeps them in
+* crowbar over most of the RC edge.
+XPN1   sense1b  sense1   vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.7  l=0.18  ad=0.203 as=0.203 pd=1.98  ps=1.98
+XNN1   sense1b  sense1   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPN2   sense2b  sense2   vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.7  l=0.18  ad=0.203 as=0.203 pd=1.98  ps=1.98
+XNN2   sense2b  sense2   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPN3   sense3b  sense3   vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.5  l=0.18  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNN3   sense3b  sense3   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPN4   sense4b  sense4   vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.5  l=0.18  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNN4   sense4b  sense4   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------ boost phase gates
+* s3 = run1 and sense1, s4 = run2 and sense2
+XPS3   s3       sense1b  run1     vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XNS3a  s3       sense1b  vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNS3b  s3       clkb     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNS3c  s3       park     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XPS4   s4       sense2b  run2     vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XNS4a  s4       sense2b  vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNS4b  s4       pclk     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNS4c  s4       park     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* ------------------------------------------------------------ transfer phase gates
+* reset1 = not run1 and not sense3 ends ph1 once ph3 is down, and
+* s1 = sense2b and not reset1. The narrow NMOS on sense2 holds s1 low while
+* ph2 is still up after run1 has released it, and yields to sense2b.
+XPE1   reset1   run1     sense3b  vdd      sky130_fd_pr__pfet_01v8      w=0.5  l=0.18  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNE1a  reset1   sense3   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XNE1b  reset1   run1     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XPE2   reset2   run2     sense4b  vdd      sky130_fd_pr__pfet_01v8      w=0.5  l=0.18  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNE2a  reset2   sense4   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XNE2b  reset2   run2     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XPS1   s1       reset1   sense2b  vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XNS1a  s1       reset1   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNS1b  s1       sense2   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPS2   s2       reset2   sense1b  vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.18  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XNS2a  s2       reset2   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+XNS2b  s2       sense1   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------ ph1 driver
 * The PMOS that are off while parked are high-Vt, because the standard-Vt

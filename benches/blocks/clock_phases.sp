@@ -24,6 +24,9 @@ CL4    ph4    vss    1p
 
 .tran 0.1n 800n
 .save v(ph1) v(ph2) v(ph3) v(ph4) i(VSUP)
+.save v(xclk.sense1) v(xclk.sense2) v(xclk.sense3) v(xclk.sense4)
+.save v(xclk.run1) v(xclk.run2) v(xclk.reset1) v(xclk.reset2)
+.save v(xclk.s1) v(xclk.s2) v(xclk.sense1b) v(xclk.sense2b)
 
 * ------------------------------------------------------------ gaps at the rising clock edge
 .meas tran gap_42_s trig v(ph4) val={vdd/2} fall=3 targ v(ph2) val={vdd/2} fall=3
@@ -55,6 +58,15 @@ CL4    ph4    vss    1p
 .meas tran idd_a avg i(VSUP) from=100n to=300n
 .meas tran idd_ua param='-idd_a*1e6'
 .meas tran park_max_v max par('max(max(v(ph1),v(ph2)),max(v(ph3),v(ph4)))') from=450n to=600n
+
+* ------------------------------------------------------------ excursions past the rails
+* The sense nodes, and the logic nodes that were seen to pass the rails by
+* more than 20 mV. Beyond 0.1 V, most of the excursion at this step and
+* tolerance is ringing of the trapezoidal rule, not circuit behaviour.
+.meas tran sense_max_v max par('max(max(v(xclk.sense1),v(xclk.sense2)),max(v(xclk.sense3),v(xclk.sense4)))')
+.meas tran sense_min_v min par('min(min(v(xclk.sense1),v(xclk.sense2)),min(v(xclk.sense3),v(xclk.sense4)))')
+.meas tran logic_max_v max par('max(max(max(v(xclk.run1),v(xclk.run2)),max(v(xclk.reset1),v(xclk.reset2))),max(max(v(xclk.s1),v(xclk.s2)),max(v(xclk.sense1b),v(xclk.sense2b))))')
+.meas tran logic_min_v min par('min(min(min(v(xclk.run1),v(xclk.run2)),min(v(xclk.reset1),v(xclk.reset2))),min(min(v(xclk.s1),v(xclk.s2)),min(v(xclk.sense1b),v(xclk.sense2b))))')
 
 * ------------------------------------------------------------ summary
 .meas tran gap_min_ns param='min(min(min(gap_42_ns,gap_21_ns),min(gap_13_ns,gap_31_ns)),min(gap_12_ns,gap_24_ns))'
