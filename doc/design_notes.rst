@@ -112,7 +112,12 @@ showed them.
    the output fully low. No node of the clock generator is left between two
    off devices, and the block has 62 MOS devices, four resistors and two
    MIM units instead of 80 MOS devices. The lowest node of the stress bench
-   at ff_hot is now kbias of the discharge stage (-0.36 V, as before).
+   at ff_hot is now kbias of the discharge stage (-0.36 V, as before). At
+   tt it is s4 at -0.48 V, where stack_g1 read -0.60 V before. s4 is a
+   driven node. It dips at a 0.5 ns pclk runt that meets park rising at
+   18.0 us, and it and its neighbours then alternate in sign from one time
+   step to the next, so this is ringing of the trapezoidal rule at trtol 15
+   and not a floating node.
 
 1.10 Sense nodes of ph3 and ph4 kicked by a switching source
    In the first RC version, the PMOS of each reset gate had its gate on
@@ -145,6 +150,16 @@ showed them.
    gates were narrowed. At reltol 1e-4 and trtol 1 the block now draws
    52.5, 43.8 and 68.9 uA beyond the load charge at tt, ss_cold and ff_hot,
    against 56.1, 46.9 and 70.2 uA before (clock_phases).
+
+1.13 Gaps and duty at the corner crossings
+   The sense RC follows the res and cap corner, not the device corner, so
+   the crossings of the two move the gaps and the duty. With ff devices and
+   res and cap low the gaps are 1.53 ns at -40 C and 1.60 ns at 105 C,
+   against 1.20 and 1.39 ns before (clock_phases). With ss devices at -40 C
+   and res and cap high the ph3 duty falls to 28.6 % against 32.1 %
+   (clock_park), but the pump still delivers 62.1 uA into 7.2 V there
+   against 59.5 uA before (pump_drive), because its capacitors are high
+   too.
 
 2 Divider and comparator
 ========================
