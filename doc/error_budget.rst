@@ -56,8 +56,9 @@ The pump equation gives the open-loop output of an n-stage chain as
 
 with n = 8, f = 20 MHz and the transfer duty D = 0.35. Cs is the pump
 capacitance of one stage position, both chains together (2 x 1.75 pF at
-tt, each a series pair of 3.5 pF units), and Cb is the stray at one pump
-node, estimated at about 8 % of Cs from the stage's wire-load estimates.
+tt, a single unit in stages 1 to 4 and a series pair of 3.5 pF units in
+stages 5 to 8), and Cb is the stray at one pump node, estimated at about
+8 % of Cs from the stage's wire-load estimates.
 The slow corner takes low capacitance and the fast corner high. Ron and Vt
 are estimates until the single-stage benches provide them. The table
 below gives the headroom at the 31 uA that the slow corner must deliver
@@ -71,9 +72,12 @@ tt       1.67 V         0.06 V    0.44 V    10.9 V       59 uA
 ff_hot   1.84 V         0.04 V    0.40 V    12.9 V       81 uA
 ======== ============== ========= ========= ============ ============
 
-The pump_drive block bench, with the chain and clock generator as
-transistors and VHV held at 7.2 V, measured 42.5, 72.0 and 93.0 uA at
-ss_cold, tt and ff_hot, so the estimates are on the safe side.
+The pump_drive bench, with the chain and clock generator as transistors
+and VHV held at 7.2 V, measured 42.5, 72.0 and 93.0 uA at ss_cold, tt and
+ff_hot on the schematic chain. On the extracted chain it measures 36.7,
+74.6 and 96.7 uA (signoff run of the pump chain configuration,
+2026-12-21). With its drawn strays it delivers 10 % less than the estimate
+at ss_cold, and still 18 % more than the 31 uA needed.
 
 In regulation the input current is (n+1) Io for the pumped charge, plus
 n f Cb Vdd for the node strays and the boost and driver charge, both

@@ -12,11 +12,13 @@ the .save lines and the .control block that the stress deck includes.
 After the run, ngspice has written one line per item to stress_items.txt:
 the highest and lowest voltage of every net, the largest gate-source
 voltage of every MOS (source taken as the lower terminal of an NMOS and
-the higher of a PMOS at each time step) and the largest voltage across
-every MIM unit. `figures` reduces them to the figures of the stress bench,
+the higher of a PMOS at each time step), the largest voltage across
+every MIM unit, and the largest voltage between any two terminals of
+every 1.8 V device. `figures` reduces them to the figures of the stress bench,
 and adds the lowest voltage of any pump node and of any net at all.
-Standard cells are not expanded, because their devices see no more than
-the logic supply; their pins are probed like any other net.
+Standard cells are not expanded. Their pins are probed like any other net,
+and their 1.8 V devices are judged by the voltage between any two pins,
+supplies included, because their inner nets are not probed.
 """
 
 import os
@@ -26,6 +28,7 @@ import sys
 from metboost.measure import MeasureError
 
 MOS = re.compile(r"^sky130_fd_pr__([np])fet_\w+$")
+THIN = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_\w+)?$|^sky130_fd_sc_")
 MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$")
 GROUND = "0"
 PUMP_NODE = re.compile(r"^xdut\.xchain\.[ab]\d+$")
@@ -82,12 +85,13 @@ def read_subcircuits(texts):
 def flatten(cells, top=TOP, flat=FLAT):
     """Kit devices under the top instance, with flattened net names.
 
-    Returns (mos, mims, opaque): mos as (path, 'n' or 'p', d, g, s),
+    Returns (mos, mims, opaque, thin): mos as (path, 'n' or 'p', d, g, s),
     mims as (path, c0, c1), opaque as (path, nets) of the kit's resistors
-    and standard cells, which are not expanded. Inside a cell named in
-    flat, nets below its own level take the extracted names (x1_n).
+    and standard cells, which are not expanded, and thin as (path, nets)
+    of every 1.8 V MOS and standard cell. Inside a cell named in flat,
+    nets below its own level take the extracted names (x1_n).
     """
-    mos, mims, opaque = [], [], []
+    mos, mims, opaque, thin = [], [], [], []
 
     def walk(path, prefix, cell, nets, inside_flat):
         if cell not in cells:
@@ -109,6 +113,8 @@ def flatten(cells, top=TOP, flat=FLAT):
         for name, nodes, child in body:
             here = f"{path}.{name}"
             flat_nets = [net_name(node) for node in nodes]
+            if THIN.match(child):
+                thin.append((here, flat_nets))
             kind = MOS.match(child)
             if kind:
                 if len(flat_nets) != 4:
@@ -127,7 +133,7 @@ def flatten(cells, top=TOP, flat=FLAT):
 
     name, cell, nets = top
     walk(name, name + ".", cell, list(nets), False)
-    return mos, mims, opaque
+    return mos, mims, opaque, thin
 
 
 # ------------------------------------------------------------ probe deck
@@ -148,7 +154,7 @@ def gate_source_expression(kind, drain, gate, source):
 
 
 def probe_deck(cells, generator_line):
-    mos, mims, opaque = flatten(cells)
+    mos, mims, opaque, thin = flatten(cells)
     nets = ({n for _, _, d, g, s in mos for n in (d, g, s)}
             | {n for _, a, b in mims for n in (a, b)}
             | {n for _, pins in opaque for n in pins})
@@ -170,7 +176,15 @@ def probe_deck(cells, generator_line):
     for path, top_plate, bottom_plate in mims:
         out.append(f"let m = vecmax(abs({_v(top_plate)}-{_v(bottom_plate)}))")
         out.append(f'echo "cap {path} $&m" >> {ITEMS}')
-    count = len(nets) + len(mos) + len(mims)
+    pairs = 0
+    for path, pins in thin:
+        distinct = sorted(set(pins))
+        for i, first in enumerate(distinct):
+            for second in distinct[i + 1:]:
+                out.append(f"let m = vecmax(abs({_v(first)}-{_v(second)}))")
+                out.append(f'echo "thin {path} $&m" >> {ITEMS}')
+                pairs += 1
+    count = len(nets) + len(mos) + len(mims) + pairs
     # quit keeps batch mode from running the analysis a second time
     out += [f'echo "# end {count}" >> {ITEMS}', "quit", ".endc"]
     return "\n".join(out) + "\n"
@@ -192,7 +206,7 @@ def read_items(path):
     if len(body) != int(lines[-1][2]):
         raise MeasureError(f"{path} holds {len(body)} items, "
                            f"its end line says {lines[-1][2]}")
-    items = {"node": [], "vgs": [], "cap": []}
+    items = {"node": [], "vgs": [], "cap": [], "thin": []}
     for words in body:
         kind = words[0]
         width = 4 if kind == "node" else 3
@@ -212,6 +226,7 @@ def read_items(path):
 
 def figures(items):
     nodes, vgs, caps = items["node"], items["vgs"], items["cap"]
+    thin = items["thin"]
     pump = [item for item in nodes if PUMP_NODE.match(item[0])]
     if not pump:
         raise MeasureError("no pump node among the items")
@@ -220,12 +235,13 @@ def figures(items):
     pump_low = min(pump, key=lambda item: item[2])
     gate = max(vgs, key=lambda item: item[1])
     cap = max(caps, key=lambda item: item[1])
+    oxide = max(thin, key=lambda item: item[1])
     values = {"vnode_max_v": high[1], "vgs_max_v": gate[1],
               "vcap_max_v": cap[1], "vnode_min_v": low[2],
-              "vpump_min_v": pump_low[2]}
+              "vpump_min_v": pump_low[2], "vthin_max_v": oxide[1]}
     worst = {"vnode_max_v": high[0], "vgs_max_v": gate[0],
              "vcap_max_v": cap[0], "vnode_min_v": low[0],
-             "vpump_min_v": pump_low[0]}
+             "vpump_min_v": pump_low[0], "vthin_max_v": oxide[0]}
     return values, worst
 
 

@@ -20,17 +20,19 @@ def fake_cells():
 
 
 def test_flatten_names_nets_as_ngspice_does():
-    mos, mims, opaque = stress.flatten(fake_cells())
+    mos, mims, opaque, thin = stress.flatten(fake_cells())
     assert ("xdut.xchain.xn1", "n", "vhv", "clk", "vref") in mos
     assert ("xdut.xp1", "p", "vhv", "en", "vref") in mos
     assert ("xdut.xchain.xc1", "vhv", "xdut.xchain.a1") in mims
     assert opaque == [("xdut.xlog", ["clk", "ready", "vdd", "0"])]
+    # the 5 V devices are not thin, the standard cell is
+    assert thin == [("xdut.xlog", ["clk", "ready", "vdd", "0"])]
 
 
 def test_flat_cell_names_inner_nets_as_extracted():
-    mos, mims, _ = stress.flatten(fake_cells(), flat=("inner",))
+    mos, mims, _, _ = stress.flatten(fake_cells(), flat=("inner",))
     assert ("xdut.xchain.xc1", "vhv", "xdut.xchain.a1") in mims
-    mos, mims, _ = stress.flatten(fake_cells(), flat=("metboost",))
+    mos, mims, _, _ = stress.flatten(fake_cells(), flat=("metboost",))
     assert ("xdut.xchain.xc1", "vhv", "xdut.xchain_a1") in mims
     assert ("xdut.xchain.xn1", "n", "vhv", "clk", "vref") in mos
 
@@ -109,6 +111,9 @@ def test_probes_in_ngspice_give_known_maxima(tmp_path):
     assert values["vnode_max_v"] == pytest.approx(5.0, abs=1e-3)
     # each MIM unit of the pair carries half of |vhv - 3|, largest at 0 V
     assert values["vcap_max_v"] == pytest.approx(1.5, abs=1e-2)
+    # the inverter's pins: clk at 4 V against its ground pin
+    assert values["vthin_max_v"] == pytest.approx(4.0, abs=1e-3)
+    assert worst["vthin_max_v"] == "xdut.xlog"
 
 
 def write_items(path, lines):
@@ -119,34 +124,43 @@ def test_figures_pick_the_worst_whichever_comes_first(tmp_path):
     base = ["# stress items", "node a 9.1 0.5", "node b 7.0 -0.2",
             "node xdut.xchain.a3 5.0 0.9", "node xdut.xchain.b7 8.0 0.7",
             "vgs m1 3.0", "vgs m2 4.5", "cap c1 4.1", "cap c2 3.3",
-            "# end 8"]
-    for order in (base, [base[0]] + base[1:9][::-1] + [base[9]]):
+            "thin x1 1.9", "thin x2 2.05", "# end 10"]
+    for order in (base, [base[0]] + base[1:11][::-1] + [base[11]]):
         write_items(tmp_path / "items.txt", order)
         values, worst = stress.figures(stress.read_items(
             str(tmp_path / "items.txt")))
         assert values == {"vnode_max_v": 9.1, "vgs_max_v": 4.5,
                           "vcap_max_v": 4.1, "vnode_min_v": -0.2,
-                          "vpump_min_v": 0.7}
+                          "vpump_min_v": 0.7, "vthin_max_v": 2.05}
         assert worst["vnode_min_v"] == "b"
         assert worst["vpump_min_v"] == "xdut.xchain.b7"
+        assert worst["vthin_max_v"] == "x2"
 
 
 def test_figures_without_pump_nodes_fail(tmp_path):
     write_items(tmp_path / "items.txt", [
         "# stress items", "node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1",
-        "# end 3"])
+        "thin x1 1.9", "# end 4"])
     with pytest.raises(MeasureError):
         stress.figures(stress.read_items(str(tmp_path / "items.txt")))
 
 
 @pytest.mark.parametrize("lines", [
-    ["# stress items", "node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1"],
-    ["# stress items", "node a 9.1", "vgs m1 3.0", "cap c1 4.1", "# end 3"],
-    ["# stress items", "node a 9.1 0.5", "cap c1 4.1", "# end 2"],
-    ["# stress items", "node a 9.1 x", "vgs m1 3", "cap c1 4.1", "# end 3"],
-    ["node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1", "# end 3"],
     ["# stress items", "node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1",
-     "# end 4"],
+     "thin x1 1.9"],
+    ["# stress items", "node a 9.1", "vgs m1 3.0", "cap c1 4.1",
+     "thin x1 1.9", "# end 4"],
+    ["# stress items", "node a 9.1 0.5", "cap c1 4.1", "thin x1 1.9",
+     "# end 3"],
+    ["# stress items", "node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1",
+     "# end 3"],
+    ["# stress items", "node a 9.1 x", "vgs m1 3", "cap c1 4.1",
+     "thin x1 1.9", "# end 4"],
+    ["# stress items", "node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1",
+     "thin x1 1.9 2.0", "# end 4"],
+    ["node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1", "thin x1 1.9", "# end 4"],
+    ["# stress items", "node a 9.1 0.5", "vgs m1 3.0", "cap c1 4.1",
+     "thin x1 1.9", "# end 5"],
 ])
 def test_broken_items_fail(tmp_path, lines):
     write_items(tmp_path / "items.txt", lines)
