@@ -8,7 +8,7 @@ BUILD    := build
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic probes layout test pytest signoff regulation clean
+.PHONY: all setup logic probes layout test pytest signoff regulation crossings clean
 all: logic probes layout
 
 # ------------------------------------------------------------ set-up
@@ -44,6 +44,24 @@ REGULATION_RUN := $(BUILD)/signoff/metboost.sim.regulation/spec/regulation/tt_rl
 regulation: setup all
 	signoff sim signoff/metboost.toml regulation --corner tt --at rload=375e3 --samples 0
 	$(PYTHON) -m metboost.plot $(REGULATION_RUN) doc/regulation_tt.png
+
+# ------------------------------------------------------------ crossings
+# Outside CI. The regulation bench at 20 uA, the stress bench and each
+# block's shortest bench, once at each crossing of benches/crossings.toml.
+# A bench that fails is kept in the logs, and doc/crossings.rst records
+# every figure.
+CROSSINGS        := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rc_high,ff_hot_rc_low
+CROSSING_BENCHES := stress clock_phases comparator_delay divider_lag \
+                    discharge_fall pump_ctrl_tran pump_drive
+
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	-signoff sim benches/crossings.toml regulation -j 4 --corner $(CROSSINGS) \
+	    --at rload=375e3 --samples 0 > $(BUILD)/crossings/regulation.log 2>&1 & \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 4 --corner $(CROSSINGS) \
+	    --samples 0 > $(BUILD)/crossings/blocks.log 2>&1; \
+	wait
+	grep -h "^[a-z_]* [a-z_]*:" $(BUILD)/crossings/*.log
 
 # ------------------------------------------------------------ stress probes
 probes: benches/stress_probes.inc

@@ -10,10 +10,10 @@ vdis     dissrc  0      0
 vrefsrc  refsrc  0      1.2
 rload    vhvl    0      {rload}
 
-* The figures come from 10 to 20 us after enable. The slowest start (ss_cold,
-* no load) overshoots at 6 us after enable and has settled by 9 us.
+* The figures come from 15 to 25 us after enable. The slowest start, ss_cold
+* with 30 uA drawn, reaches regulation only 15 us after enable.
 .save v(vhv) v(vdd) v(en) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4)
-.tran 5n 20.6u uic
+.tran 5n 25.6u uic
 .control
 set wr_singlescale
 set wr_vecnames

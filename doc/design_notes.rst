@@ -407,7 +407,7 @@ showed them.
    and with candidate settings, all trapezoidal, on the circuit with the
    three-flop logic, the schematic chain with its wire-load estimates and
    the first clock generator. Each run was 25.6 us long, and every figure
-   is taken over the window of the regulation bench (10 to 20 us after
+   is taken over the window of the regulation bench (15 to 25 us after
    enable). The packet is the rise of VHV over one half clock period of a
    burst, corrected for the load droop of 10 mV, and a burst is a run of
    such half periods. The table below gives the figures. Iterations count
@@ -418,35 +418,36 @@ showed them.
    Corner   Setting                      VHV mean   Ripple   Idd       Efficiency  Packet, mean     Packets a  Iterations
                                                                                    and largest      burst
    =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
-   tt       reference                    7.4972 V   70.7 mV  261.3 uA  31.94 %     31.8 / 33.8 mV   2.33 / 3   609824
-   tt       trtol 15, bypass             7.4937 V   81.7 mV  262.0 uA  31.82 %     31.6 / 54.6 mV   2.10 / 4   171650
-   tt       trtol 7                      7.4974 V   84.6 mV  262.0 uA  31.85 %     32.1 / 42.5 mV   2.26 / 3   237370
-   tt       trtol 7, bypass              7.4947 V   86.4 mV  260.0 uA  32.07 %     31.8 / 33.7 mV   2.20 / 3   237725
-   tt       trtol 7, bypass, chgtol      7.4918 V   76.9 mV  265.9 uA  31.34 %     32.3 / 41.7 mV   2.05 / 3   188031
-   tt       trtol 3, bypass, chgtol      7.4936 V   70.7 mV  260.3 uA  32.03 %     31.9 / 34.1 mV   2.18 / 3   231368
-   ff_hot   reference                    7.5026 V   88.1 mV  263.7 uA  28.84 %     42.6 / 44.1 mV   1.88 / 2   523217
-   ff_hot   trtol 15, bypass             7.4974 V   125.7 mV 270.4 uA  28.08 %     43.1 / 59.0 mV   1.86 / 3   135277
-   ff_hot   trtol 7                      7.5031 V   116.3 mV 266.1 uA  28.57 %     42.5 / 81.5 mV   1.84 / 3   185063
-   ff_hot   trtol 7, bypass              7.4973 V   128.1 mV 269.1 uA  28.21 %     43.5 / 82.5 mV   1.84 / 3   184117
-   ff_hot   trtol 7, bypass, chgtol      7.4945 V   91.7 mV  265.2 uA  28.60 %     42.4 / 44.3 mV   1.79 / 2   149378
-   ff_hot   trtol 3, bypass, chgtol      7.4794 V   214.1 mV 264.7 uA  28.55 %     42.4 / 48.3 mV   1.94 / 6   200565
+   tt       reference                    7.4970 V   70.7 mV  259.3 uA  32.19 %     31.8 / 33.8 mV   2.33 / 3   609824
+   tt       trtol 15, bypass             7.4929 V   88.4 mV  260.2 uA  32.04 %     31.6 / 54.6 mV   2.10 / 4   171650
+   tt       trtol 7                      7.4972 V   76.9 mV  263.7 uA  31.64 %     32.1 / 42.5 mV   2.26 / 3   237370
+   tt       trtol 7, bypass              7.4946 V   70.9 mV  260.0 uA  32.07 %     31.8 / 33.7 mV   2.20 / 3   237725
+   tt       trtol 7, bypass, chgtol      7.4914 V   79.4 mV  262.0 uA  31.80 %     32.3 / 41.7 mV   2.05 / 3   188031
+   tt       trtol 3, bypass, chgtol      7.4929 V   70.7 mV  258.3 uA  32.27 %     31.9 / 34.1 mV   2.18 / 3   231368
+   ff_hot   reference                    7.5027 V   88.1 mV  263.7 uA  28.84 %     42.6 / 44.1 mV   1.88 / 2   523217
+   ff_hot   trtol 15, bypass             7.4964 V   126.5 mV 268.6 uA  28.25 %     43.1 / 59.0 mV   1.86 / 3   135277
+   ff_hot   trtol 7                      7.5031 V   119.5 mV 269.3 uA  28.24 %     42.5 / 81.5 mV   1.84 / 3   185063
+   ff_hot   trtol 7, bypass              7.4977 V   121.3 mV 272.1 uA  27.90 %     43.5 / 82.5 mV   1.84 / 3   184117
+   ff_hot   trtol 7, bypass, chgtol      7.4939 V   91.8 mV  267.6 uA  28.34 %     42.4 / 44.3 mV   1.79 / 2   149378
+   ff_hot   trtol 3, bypass, chgtol      7.4817 V   214.2 mV 262.3 uA  28.83 %     42.4 / 48.3 mV   1.94 / 6   200565
    =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
 
    chgtol here is 1e-13, ten times the default. Only ngspice's default
    truncation tolerance (trtol 7, no bypass) holds the mean of VHV within
    5 mV and the supply current and efficiency within 3 % at both corners,
-   and it is what the benches use. Its ripple reads 20 % and 32 % above the
-   reference. The packet heights agree within 0.5 mV, and the bursts take
-   the same two or three packets, so the difference is where the worst
-   burst falls in the window. The largest step at ff_hot, 81.5 mV, is two
+   and it is what the benches use. Its ripple reads 9 % above the reference
+   at tt and 36 % above it at ff_hot. The packet heights agree within
+   0.5 mV, and the bursts take two or three packets in both, so the
+   difference is where the worst burst falls in the window. The largest
+   step at ff_hot, 81.5 mV, is two
    packets 13 ns apart: want fell within the aperture of the falling-edge
    skip flop, which resolved late and gave pclk a short phase. That is a
    real event of an unsynchronised skip gate, and the reference simply
    did not meet it in its window, so the default setting gives the truer
    worst case. A larger chgtol saves a fifth of the iterations but lets a
    burst at ff_hot run on for six packets, and bypass moved the mean at
-   ff_hot by 5.3 mV, so neither is used. The default costs 1.4 times the
-   iterations of trtol 15.
+   ff_hot by 5.0 mV and its supply current by 3.2 %, so neither is used.
+   The default costs 1.4 times the iterations of trtol 15.
 
 4.7 A regulation run costs three times its CPU budget
    A 25.6 us regulation run at tt with the four-flop logic and trtol 15
@@ -463,9 +464,12 @@ showed them.
    with a packet takes 64. The CPU time of a run also varies by up to two
    times with the load of the machine, because the cores share their
    caches, so the counts above are the figures to compare.
-   Three steps were taken. The logic went to three flops (note 3.8), which
-   cut its load by 27 %. The regulation bench ends at 20.6 us, because its
-   figures are taken from 10 to 20 us after enable, which cuts a fifth.
-   The default truncation tolerance of note 4.6 adds 40 %. A regulation
-   run therefore still costs about three times its budget, and the open
-   item cpu_budget keeps the figures.
+   The logic went to three flops (note 3.8), which cut its load by 27 %.
+   Bypass saved about a tenth and a larger chgtol a fifth, but both failed
+   the convergence study of note 4.6, whose default truncation tolerance
+   adds 40 % instead. Ending the regulation bench at 20.6 us, with the window
+   at 10 to 20 us after enable, was tried and undone: at ss_cold with
+   30 uA drawn, VHV reaches regulation only 15 us after enable, so the
+   window caught the ramp at 6.95 V (vhv_30ua in the CI run of
+   2026-12-21). A regulation run therefore still costs about three times
+   its budget, and the open item cpu_budget keeps the figures.

@@ -217,3 +217,88 @@ other two leaks 3.3 times more than it does. The smallest ratio is 2.07,
 on the stage 8 pump pair. The kit has no MIM leakage model, so whether
 matched units on silicon stay within a factor of two of each other cannot
 be simulated, and the finding stays open for these pairs.
+
+4 Review of the first whole circuit
+===================================
+
+The first whole circuit was read block by block, its waveforms were
+plotted, and some benches were rerun outside CI. The findings and what
+was done about them are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - With trtol 15, stack nodes of the clock generator read -1.7 V at
+       ff_hot in the stress bench, and the ripple at ff_hot read 123 mV
+       against 88 mV in a converged reference, so the figures rested on
+       the integration settings.
+     - high
+     - The clock generator has no node left between two off devices
+       (design note 1.9). The benches use ngspice's default truncation
+       tolerance, the only setting of those tried that holds the mean of
+       VHV within 5 mV and supply current and efficiency within 3 % of
+       the reference at tt and ff_hot (design note 4.6). Its ripple reads
+       20 % and 32 % above the reference with the same packet heights and
+       packets a burst, so it gives the more pessimistic worst burst.
+     - Convergence study of design note 4.6; lowest node of the stress
+       bench (vnode_min_v) at every corner.
+   * - T2
+     - The sense nodes of the clock generator swung from -0.63 to 2.47 V
+       at ff_hot, and no row checked the 1.8 V devices.
+     - high
+     - The gaps are set by a poly RC, and the sense nodes drive only
+       gates whose sources sit on a rail (design note 1.8). The stress
+       bench prints the largest voltage across any 1.8 V device
+       (vthin_max_v). Its row of 2.1 V is not added yet, because the
+       keeper bias of the discharge stage (kbias) is kicked below ground
+       when park falls, which puts 2.07 V across XMB1 at tt in the first
+       0.6 us. The item thin_oxide_row is open.
+     - clock_phases bench (1.93, 1.71 and 2.09 V across any 1.8 V device
+       of the block at tt, ss_cold and ff_hot); vthin_max_v of the stress
+       bench.
+   * - T3
+     - Sixteen MIM pairs a chain kept a middle node with no DC path.
+     - medium
+     - Single units in stages 1 to 4, which never carry more than 4.02 V.
+       The leakage ratio that would put 5.0 V on a unit is given for each
+       remaining pair in section 3; the smallest is 2.07.
+     - cap_voltage row; section 3; open item mim_pair_dc_level.
+   * - T4
+     - CI used 241 CPU minutes, about what a 2-core machine gives in its
+       120 minutes before extraction, model, flow and faults.
+     - high
+     - The logic maps to three flops, and the regulation bench ends at
+       20.6 us. The default truncation tolerance of T1 adds 40 % to every
+       whole-circuit run, so the budget is not met.
+     - R8 above; open item cpu_budget.
+   * - T5
+     - At ss, -40 C and 1.98 V the pg pull-down of the discharge stage
+       lifted the pg clamp to 5.24 V gate-source on XMP2.
+     - medium
+     - XMN1 is 2 um long (design note 3.7).
+     - Stress bench at that crossing, run once outside CI: 5.01 V on
+       XMP2.
+   * - T6
+     - The divider's compensation was tuned on the merged-section model,
+       whose capacitance to substrate sits at the section ends.
+     - low
+     - The divider_lag bench runs the 25 units as they will be drawn, and
+       the compensation was retuned on them. The real string lags the
+       merged model by 4 to 6 ns rather than leading it. The whole-circuit
+       benches keep the merged model, held to the 25 units by the
+       divider_model rows (design note 4.5).
+     - divider_lag and divider_model benches at every corner.
+   * - T7
+     - ready and the skip flops were cleared by en alone, so ready stayed
+       high through a discharge.
+     - low
+     - Every flop is cleared by run (design note 3.8).
+     - pump_ctrl_tran block bench (ready cleared by dis and by en); the
+       logic bench in Icarus is not built yet.

@@ -51,7 +51,7 @@ def test_regulation_figures(tmp_path):
 
 def test_regulation_window_follows_enable(tmp_path):
     late = synthetic_regulation(t_en=2e-6)
-    late["v(vhv)"] = np.where(late["time"] < 2e-6 + 9.9e-6, 6.0,
+    late["v(vhv)"] = np.where(late["time"] < 2e-6 + 14.9e-6, 6.0,
                               late["v(vhv)"])
     write_table(tmp_path / "regulation.txt", late)
     assert post.regulation(str(tmp_path))["vhv_min_v"] > 7.4
