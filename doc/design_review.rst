@@ -274,9 +274,10 @@ was done about them are listed in the table below.
      - CI used 241 CPU minutes, about what a 2-core machine gives in its
        120 minutes before extraction, model, flow and faults.
      - high
-     - The logic maps to three flops, and the regulation bench ends at
-       20.6 us. The default truncation tolerance of T1 adds 40 % to every
-       whole-circuit run, so the budget is not met.
+     - The logic maps to three flops. The default truncation tolerance of
+       T1 adds 40 % to every whole-circuit run, and a shorter regulation
+       window was tried and undone (design note 4.7), so the budget is not
+       met.
      - R8 above; open item cpu_budget.
    * - T5
      - At ss, -40 C and 1.98 V the pg pull-down of the discharge stage
