@@ -167,7 +167,8 @@ showed them.
    set by leakage (finding T3 of the review of the first whole circuit).
    In the stress bench with VHV at 7.8 V, no pump or boost capacitor of
    stages 1 to 4 carries more than 4.02 V at any corner (stage 4 pump,
-   ss_cold). These stages now use pump_stage_single, with one unit of the
+   ss_cold), and 4.18 V once the chain is extracted and the default
+   truncation tolerance is used (CI run of 2026-12-21). These stages now use pump_stage_single, with one unit of the
    pair's capacitance for each capacitor, which removes eight middle nodes
    a chain and three quarters of their MIM area. Stages 5 to 8 keep their
    pairs, and the design review gives the leakage ratio at which each of

@@ -13,7 +13,8 @@ it. A second round of cases, found by reading the plan and the
 specification only, followed after the first circuits existed. Each
 finding below is given with its failing case, its severity, the fix taken
 and the bench or run that covers it. Unless a row says otherwise, the
-figures come from the schematic in the CI run of 2026-12-21.
+figures come from the clean-clone CI run of 2026-12-21, with the pump
+chain extracted from its layout and every other block schematic.
 
 1 First review
 ==============
@@ -39,7 +40,7 @@ The findings of the first review are listed in the table below.
        low-impedance nodes, hysteresis 2.5 mV, and delay limits of 30,
        45 and 20 ns at tt, ss_cold and ff_hot for the real input ramps.
        Ripple counted in whole packets with the edge wait.
-     - comparator_delay bench at the two input ramps (16.2, 15.6 and 18.3 ns on the ramp and 11.6, 11.0 and 12.9 ns on the step at tt, ss_cold and ff_hot against 30, 45 and 20 ns); ripple
+     - comparator_delay bench at the two input ramps (16.2, 15.5 and 18.3 ns on the ramp and 11.5, 10.8 and 12.5 ns on the step at tt, ss_cold and ff_hot against 30, 45 and 20 ns); ripple
        row at every corner.
    * - R2
      - With the comparator bias left on, the flops toggled by the bench
@@ -49,7 +50,7 @@ The findings of the first review are listed in the table below.
      - The comparator bias is cut and the clock is blocked at its first
        gate while parked, and the shutdown figure is taken with no
        resistive load.
-     - shutdown_current row at every corner (0.002, -0.016 and 0.072 uA at tt, ss_cold and ff_hot; the first full run read 33.5 uA at ff_hot from clock driver leakage, design note 1.7).
+     - shutdown_current row at every corner (0.002, -0.029 and 0.063 uA at tt, ss_cold and ff_hot; the first full run read 33.5 uA at ff_hot from clock driver leakage, design note 1.7).
    * - R3
      - One stage cell used for all sixteen positions gives the output
        stage a boost ratio of 0.77, so its gate reaches 10.4 to 10.75 V
@@ -59,7 +60,7 @@ The findings of the first review are listed in the table below.
      - A separate output cell with a boost pair of 2 x 40 fF (ratio near
        0.5) and nine transfer devices a chain.
      - node_voltage row from the stress bench, which regulates at 7.8 V
-       (highest node 8.82, 8.71 and 9.08 V at tt, ss_cold and ff_hot, the boosted output gate).
+       (highest node 8.75, 8.73 and 8.91 V at tt, ss_cold and ff_hot, the boosted output gate).
    * - R4
      - res_xhigh_po units of 0.35 um give +-127 mV at VHV at 3 sigma.
        Wide units would fix that, but their capacitance to substrate
@@ -69,7 +70,7 @@ The findings of the first review are listed in the table below.
      - 0.35 um units, compensation sized against the string's own
        capacitance and the comparator input, and the window budget
        carrying +-127 mV and the substrate term.
-     - divider_lag bench (lag 7.8, 3.6 and 9.8 ns at tt, ss_cold and ff_hot; VHV from 7.351 to 7.694 V at 3 sigma of 5 samples); vhv_max and vhv_min rows under
+     - divider_lag bench on the 25 units (lag 0.5, -2.9 and 1.5 ns at tt, ss_cold and ff_hot; VHV from 7.364 to 7.645 V at 3 sigma of 5 samples); vhv_max and vhv_min rows under
        mismatch.
    * - R5
      - Judged on the schematic pump, which lacks the drawn node strays,
@@ -100,7 +101,7 @@ The findings of the first review are listed in the table below.
      - medium
      - Faults aimed at short benches, the power-down hold cut to 10 us,
        and the run time of one whole-circuit run measured and recorded.
-     - Not met. The 25.6 us regulation run took 409 s at tt and 532 s at ss_cold, measured as the wall time of each run in the CI run of 2026-12-21 with eight runs sharing eight cores, against 3 CPU minutes. The whole CI run took 241 CPU minutes and 35 minutes on 8 cores, against 200 CPU minutes for a 2-core machine. Design note 4.1 gives the causes; the standard cells of the logic take about half of the device evaluation time. Listed in signoff/pending.
+     - Not met. In the clean-clone CI run of 2026-12-21 a 25.6 us regulation run took 511 s at tt, 736 s at ss_cold and 360 s at ff_hot on average, and up to 1178 s at ss_cold, measured as the wall time of each run with eight runs sharing eight cores, against 3 CPU minutes. The whole CI run took 395 CPU minutes and 59 minutes on 8 cores, against 180 CPU minutes for a 2-core machine. Design notes 4.6 and 4.7 give the causes and the three attempts. Listed in signoff/pending.
 
 2 Second review
 ===============
@@ -124,7 +125,7 @@ The second round of cases is listed in the table below.
        capacitors and cannot show it.
      - medium
      - Fixed where it was tight, open for the rest. The output boost is now a stack of three units, so each holds about 2.7 V, and the divider's compensation pair is tied to the string, so its middle node has a DC path. The pump pairs keep a floating middle node. The leakage of two matched dielectrics rises steeply with voltage, which pulls the split toward equal halves, but the kit has no MIM leakage model, so this cannot be simulated and stays open.
-     - cap_voltage row, 3.55, 3.74 and 3.50 V at tt, ss_cold and ff_hot; signoff/pending
+     - cap_voltage row, 3.99, 4.18 and 4.03 V at tt, ss_cold and ff_hot; signoff/pending
    * - S2
      - The stress bench ran at the nominal 7.5 V, while divider and
        comparator mismatch allow VHV up to 7.8 V, which lifts node 8 and
@@ -133,7 +134,7 @@ The second round of cases is listed in the table below.
      - The stress bench raises the reference to 1.248 V, so that VHV
        regulates at 7.8 V at every corner, and takes all three rating
        figures there.
-     - stress bench at every corner (8.82, 8.71 and 9.08 V highest node, 4.53, 4.99 and 4.48 V gate-source and 3.55, 3.74 and 3.50 V across a MIM unit at tt, ss_cold and ff_hot).
+     - stress bench at every corner (8.75, 8.73 and 8.91 V highest node, 4.33, 4.80 and 4.27 V gate-source and 3.99, 4.18 and 4.03 V across a MIM unit at tt, ss_cold and ff_hot).
 
 3 Floating MIM middle nodes
 ===========================
@@ -248,7 +249,9 @@ was done about them are listed in the table below.
        20 % and 32 % above the reference with the same packet heights and
        packets a burst, so it gives the more pessimistic worst burst.
      - Convergence study of design note 4.6; lowest node of the stress
-       bench (vnode_min_v) at every corner.
+       bench (vnode_min_v), now -0.27, -0.34 and -0.35 V at tt, ss_cold
+       and ff_hot, on kbias of the discharge stage and a logic node, with
+       no pump node below 0 V.
    * - T2
      - The sense nodes of the clock generator swung from -0.63 to 2.47 V
        at ff_hot, and no row checked the 1.8 V devices.

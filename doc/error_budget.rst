@@ -40,10 +40,10 @@ Limit                                 300       300
 ===================================== ========= =========
 
 The substrate coefficient was measured on the divider bench, where the tap
-reads 1.6 mV high (a gain of 6.241 instead of 6.25). In the CI run of
-2026-12-21 the whole circuit held VHV between 7.351 V and 7.694 V at the
-mean plus or minus 3 sigma of 5 mismatch samples at every corner
-(schematic), inside the budgeted 7.32 V to 7.71 V. The ripple terms come
+reads 1.6 mV high (a gain of 6.241 instead of 6.25). In the clean-clone CI
+run of 2026-12-21 the whole circuit held VHV between 7.364 V and 7.645 V at
+the mean plus or minus 3 sigma of 5 mismatch samples at every corner
+(extracted pump chain), inside the budgeted 7.32 V to 7.71 V. The ripple terms come
 from section 3. The divider dominates the window, and a trim is not needed
 while the divider term stays under about 200 mV.
 
@@ -74,9 +74,8 @@ ff_hot   1.84 V         0.04 V    0.40 V    12.9 V       81 uA
 
 The pump_drive bench, with the chain and clock generator as transistors
 and VHV held at 7.2 V, measured 42.5, 72.0 and 93.0 uA at ss_cold, tt and
-ff_hot on the schematic chain. On the extracted chain it measures 36.7,
-74.6 and 96.7 uA (signoff run of the pump chain configuration,
-2026-12-21). With its drawn strays it delivers 10 % less than the estimate
+ff_hot on the schematic chain. On the extracted chain it measures 37.3,
+74.5 and 95.8 uA (clean-clone CI run of 2026-12-21). With its drawn strays it delivers 10 % less than the estimate
 at ss_cold, and still 18 % more than the 31 uA needed.
 
 In regulation the input current is (n+1) Io for the pumped charge, plus

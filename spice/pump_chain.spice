@@ -6,7 +6,7 @@
 .subckt pump_chain ph1 ph2 ph3 ph4 vhv vdd vss
 
 * ------------------------------------------------------------ chain A
-* Stages 1 to 4 carry 4.1 V at most, so they take single MIM units.
+* Stages 1 to 4 carry 4.2 V at most, so they take single MIM units.
 Xa1   vdd   a1    ph1   ph4   vdd   vss   pump_stage_single
 Xa2   a1    a2    ph2   ph3   vdd   vss   pump_stage_single
 Xa3   a2    a3    ph1   ph4   vdd   vss   pump_stage_single

@@ -14,7 +14,7 @@ XMA    gate  out   in    in    sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.5  
 XMP    out   vdd   vdd   vss   sky130_fd_pr__nfet_g5v0d10v5 w=6   l=0.5 ad=3    as=3    pd=13   ps=13
 
 * ------------------------------------------------------------ pump and boost units
-* Stages 1 to 4 never put more than 4.1 V across a pump or boost
+* Stages 1 to 4 never put more than 4.2 V across a pump or boost
 * capacitor (stress bench, VHV at 7.8 V), so one unit replaces each pair.
 * Each has the pair's capacitance, area and perimeter terms included:
 * 1.74 pF and 59 fF at typical cap.

@@ -32,38 +32,48 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from the
-`make test` run on 2026-12-21 (signoff 1.6c). Every figure comes from the
-schematic, with estimated wire loads, because no block is drawn yet. The
+clean-clone `make test` run on 2026-12-21 (signoff 1.6c). The pump chain is the
+netlist extracted from its layout. Every other block is simulated from its
+schematic with estimated wire loads, as the specification intends. The
 regulation rows under mismatch take the mean plus or minus 3 sigma of 5
 fixed-seed samples at 0 and 20 uA. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, low R and C) and ff_hot (ff, 1.98 V, 105 C,
-high R and C).
+high R and C). Every whole-circuit bench uses ngspice's default truncation
+tolerance, which a convergence study against a tight reference chose
+(design note 4.6).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
-| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.654 V | 7.638 V | 7.694 V |
-| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.356 V | 7.361 V | 7.351 V |
-| VHV lowest at 30 uA | at least 7.2 V | 7.446 V | 7.458 V | 7.443 V |
-| Regulation error at 20 uA | at most 4 % | 0.54 % | 0.52 % | 1.06 % |
-| Ripple at 20 uA | at most 150 mV (60 stretch) | 71 mV | 59 mV | 123 mV |
-| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 31.8 % | 32.4 % | 28.3 % |
-| Supply current at 20 uA | at most 800 uA at tt | 262 uA |  |  |
-| Enable to 90 % of the step | at most 10 us | 3.91 us | 6.71 us | 2.98 us |
-| Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.81 us | 0.78 us | 0.91 us |
-| VHV distance from VDD, disabled | at most 100 mV | 0.06 mV | 0.18 mV | 0.09 mV |
-| Shutdown supply current | at most 5 uA | 0.002 uA | -0.016 uA | 0.072 uA |
-| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.82 V | 8.71 V | 9.08 V |
-| Largest gate-source voltage | at most 5.5 V | 4.53 V | 4.99 V | 4.48 V |
-| Largest voltage across a MIM unit | at most 5.0 V | 3.55 V | 3.74 V | 3.50 V |
-| Comparator delay, 67 uV/ns ramp | 30 / 45 / 20 ns | 16.2 ns | 15.6 ns | 18.3 ns |
-| Comparator delay, 7 mV step | 30 / 45 / 20 ns | 11.6 ns | 11.0 ns | 12.9 ns |
-| Divider tap lag on a 0.42 mV/ns ramp | within +-20 ns | 7.8 ns | 3.6 ns | 9.8 ns |
+| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.638 V | 7.608 V | 7.645 V |
+| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.369 V | 7.373 V | 7.364 V |
+| VHV lowest at 30 uA | at least 7.2 V | 7.443 V | 7.461 V | 7.437 V |
+| Regulation error at 20 uA | at most 4 % | 0.63 % | 0.55 % | 0.72 % |
+| Ripple at 20 uA | at most 150 mV (60 stretch) | 91 mV | 52 mV | 97 mV |
+| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.9 % | 31.6 % | 29.1 % |
+| Supply current at 20 uA | at most 800 uA at tt | 253 uA |  |  |
+| Enable to 90 % of the step | at most 10 us | 3.76 us | 7.53 us | 2.84 us |
+| Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.85 us | 0.81 us | 0.99 us |
+| VHV distance from VDD, disabled | at most 100 mV | 0.06 mV | 0.29 mV | 0.02 mV |
+| Shutdown supply current | at most 5 uA | 0.002 uA | -0.029 uA | 0.063 uA |
+| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.75 V | 8.73 V | 8.91 V |
+| Largest gate-source voltage | at most 5.5 V | 4.33 V | 4.80 V | 4.27 V |
+| Largest voltage across a MIM unit | at most 5.0 V | 3.99 V | 4.18 V | 4.03 V |
+| Comparator delay, 67 uV/ns ramp | 30 / 45 / 20 ns | 16.2 ns | 15.5 ns | 18.3 ns |
+| Comparator delay, 7 mV step | 30 / 45 / 20 ns | 11.5 ns | 10.8 ns | 12.5 ns |
+| Divider tap lag, 25 units, 0.42 mV/ns ramp | within +-20 ns | 0.5 ns | -2.9 ns | 1.5 ns |
+| Merged divider model lag minus the 25 units' | within +-2 ns | -0.05 ns | 0.39 ns | -0.41 ns |
+| Merged divider model DC error minus the 25 units', at VHV | within +-1 mV | 0.13 mV | 0.13 mV | 0.23 mV |
 
-The stretch goals stand at an efficiency of 31.8 % at tt against 25 %
-(met) and a ripple of 71, 59 and 123 mV against 60 mV (met at ss_cold
-only). The rows that the specification asks for on the extracted pump are
-met on the schematic and stay open until the pump chain is drawn. The
-model, the logic bench and the flow are not built yet.
+The stretch goals stand at an efficiency of 32.9 % at tt against 25 %
+(met) and a ripple of 91, 52 and 97 mV against 60 mV (met at ss_cold
+only). The six rows that the specification wants on the extracted pump
+are met on it at every corner.
+
+The CI run took 59 minutes on 8 cores and 395 CPU minutes, far
+over the 180 CPU minutes that a 2-core machine allows, and a 25 us
+whole-circuit run costs several times its budget of 3 CPU minutes. Both
+stand in `signoff/pending` as cpu_budget. The model, the logic bench and
+the flow are not built yet.
 
 ![Regulation at tt](doc/regulation_tt.png)
 
@@ -77,16 +87,21 @@ The pump chain is drawn flat by `layout/pump_chain.py` in 107,790 um2
 (270 x 399 um). Chain A and chain B are mirror images about the four pairs
 of phase buses in the middle, stage by stage, with stage 1 at the top.
 Each transfer and auxiliary device pair sits in its own p-well over its
-own deep n-well, and the MIM units lie over the devices. It passes both
-DRC decks and LVS (`signoff run signoff/pump.toml --only drc,lvs,pex`).
-The table below gives the output current of the extracted chain with its
-clock generator and VHV held at 7.2 V (pump_drive bench).
+own deep n-well, and the MIM units lie over the devices. Stages 1 to 4
+carry at most 4.2 V and take single MIM units, stages 5 to 8 take series
+pairs. The chain passes both DRC decks and LVS in `signoff run
+signoff/pump.toml`, which also plants two faults in a copy of the project:
+every boost capacitor on the wrong phase, in the drawing and the schematic
+alike, which the pump_drive row catches (0.13 uA at ss_cold), and a missing
+via from the boost straps to their phase bus, which LVS catches. The table
+below gives the output current of the extracted chain with its clock
+generator and VHV held at 7.2 V (pump_drive bench, same CI run).
 
 | Corner | Output current | Limit |
 |--------|----------------|-------|
-| tt | 74.6 uA | at least 31 uA |
-| ss_cold | 36.7 uA | at least 31 uA |
-| ff_hot | 96.7 uA | at least 31 uA |
+| tt | 74.5 uA | at least 31 uA |
+| ss_cold | 37.3 uA | at least 31 uA |
+| ff_hot | 95.8 uA | at least 31 uA |
 
 ![Pump chain layout](doc/pump_chain.png)
 
