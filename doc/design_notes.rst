@@ -474,3 +474,15 @@ showed them.
    window caught the ramp at 6.95 V (vhv_30ua in the CI run of
    2026-12-21). A regulation run therefore still costs about three times
    its budget, and the open item cpu_budget keeps the figures.
+
+4.8 Short clock phases in skip mode
+   The plot of the typical regulation run (CI run of 2026-12-21, tt, 20 uA)
+   shows ph1 phases of 14.4, 12.1 and 9.2 ns among its 88 phases from 10
+   to 25 us after enable, where a full phase is about 23 ns. No row
+   measures the phase width. The one event traced, at ff_hot in the
+   convergence study of note 4.6, was the falling-edge skip flop resolving
+   about 13 ns late when want fell close to its clock edge, which gave two
+   packets 13 ns apart. The three events at tt were not traced. A short
+   phase shortens a transfer window, and the skip gate is meant to pass no
+   runt phase to the clock generator, so this stays an open item until it
+   is traced and either removed or shown harmless to the non-overlap gaps.
