@@ -440,15 +440,35 @@ showed them.
    at tt and 36 % above it at ff_hot. The packet heights agree within
    0.5 mV, and the bursts take two or three packets in both, so the
    difference is where the worst burst falls in the window. The largest
-   step at ff_hot, 81.5 mV, is two
-   packets 13 ns apart: want fell within the aperture of the falling-edge
-   skip flop, which resolved late and gave pclk a short phase. That is a
-   real event of an unsynchronised skip gate, and the reference simply
-   did not meet it in its window, so the default setting gives the truer
-   worst case. A larger chgtol saves a fifth of the iterations but lets a
+   step at ff_hot, 81.5 mV, is two packets 13 ns apart after a short pclk
+   phase. It was first read as a late decision of the falling-edge skip
+   flop, but note 4.8 traced such phases to the integration step, so the
+   default setting reads the ripple high, not truer. A larger chgtol saves a fifth of the iterations but lets a
    burst at ff_hot run on for six packets, and bypass moved the mean at
    ff_hot by 5.0 mV and its supply current by 3.2 %, so neither is used.
    The default costs 1.4 times the iterations of trtol 15.
+
+   The study was repeated on the extracted chain, the second clock
+   generator and the precharged regulation bench of note 4.9 (window 3 to
+   13 us after enable, with a 1 us hold), at 20 uA. Time points are given
+   in place of iterations, because the reference run printed no counters.
+
+   =======  ===========  =========  =======  ========  ==========  ===============  =========  ===========
+   Corner   Setting      VHV mean   Ripple   Idd       Efficiency  Packet, mean     Packets a  Time points
+                                                                   and largest      burst
+   =======  ===========  =========  =======  ========  ==========  ===============  =========  ===========
+   tt       reference    7.4926 V   69.6 mV  254.4 uA  32.76 %     30.3 / 33.3 mV   2.27 / 3   57161
+   tt       trtol 7      7.4937 V   80.8 mV  255.4 uA  32.63 %     30.3 / 46.8 mV   2.25 / 3   17566
+   ff_hot   reference    7.4986 V   96.0 mV  260.6 uA  29.13 %     43.8 / 45.8 mV   1.98 / 2   52386
+   ff_hot   trtol 7      7.4978 V   127.3 mV 264.9 uA  28.65 %     43.8 / 73.3 mV   1.94 / 3   14751
+   =======  ===========  =========  =======  ========  ==========  ===============  =========  ===========
+
+   The default holds the mean of VHV within 1.1 mV and the supply current
+   and efficiency within 1.6 % of the reference. Its ripple reads 16 % and
+   33 % high, with the same mean packet at both corners. Its largest step
+   is again two packets close together after a short pclk phase, which
+   note 4.8 shows to be an error of the long steps between clock edges, so
+   the ripple figures of CI are on the high side.
 
 4.7 A regulation run costs three times its CPU budget
    A 25.6 us regulation run at tt with the four-flop logic and trtol 15
@@ -486,3 +506,50 @@ showed them.
    phase shortens a transfer window, and the skip gate is meant to pass no
    runt phase to the clock generator, so this stays an open item until it
    is traced and either removed or shown harmless to the non-overlap gaps.
+
+4.9 Regulation bench started from a precharged output
+   In a regulation run that starts drained, the start-up ramp takes 4 to
+   15 us of full-rate pumping before the 10 us window, and at ss_cold with
+   30 uA it is the larger part of the run. The bench now holds VHV at 7.4 V
+   through a bench switch for 2 us from enable, while the comparator asks
+   for charge and the chain fills, and takes its figures from 3 to 13 us
+   after enable. No figure is taken during the hold, and device stress is
+   judged on the stress bench, which still starts drained. The powerdown
+   bench uses the same hold and drops enable 4 us after it rises.
+   The precharged runs were compared with the drained runs of the
+   clean-clone CI run of 2026-12-21 (window 15 to 25 us), at 20 uA except
+   where noted.
+
+   ==================  ========  =========  =======  ========  ==========  ===========
+   Corner              Start     VHV mean   Ripple   Idd       Efficiency  Time points
+   ==================  ========  =========  =======  ========  ==========  ===========
+   tt                  drained   7.4936 V   91.5 mV  253.3 uA  32.91 %     34920
+   tt                  held 1us  7.4937 V   80.8 mV  255.4 uA  32.63 %     17566
+   ss_cold             drained   7.4859 V   51.9 mV  292.0 uA  31.62 %     48438
+   ss_cold             held 1us  7.4862 V   52.4 mV  292.9 uA  31.53 %     24445
+   ff_hot              drained   7.4987 V   97.4 mV  260.8 uA  29.11 %     29073
+   ff_hot              held 1us  7.4978 V   127.3 mV 264.9 uA  28.65 %     14751
+   ss_cold, 30 uA      drained   7.4848 V   41.8 mV  448.1 uA  32.19 %     58179
+   ss_cold, 30 uA      held 2us  7.4847 V   51.1 mV  446.6 uA  32.30 %     36043
+   ==================  ========  =========  =======  ========  ==========  ===========
+
+   The means agree within 1 mV and the supply current and efficiency
+   within 1.6 %. The ripple differs as two windows of the same steady
+   state do, by the packets of the worst burst. With a 1 us hold at
+   ss_cold and 30 uA, VHV fell to 7.32 V after release and reached
+   regulation only 3 us later, because the pump has little drive to spare
+   there and the chain was not yet full, so the hold is 2 us. Its lowest
+   point in the window is then 7.456 V against 7.461 V drained. The held
+   runs of this table were 14.6 to 16.6 us long, and the bench is 13.6 us.
+
+4.10 A clock without breakpoints read a larger ripple
+   Each edge of the pulse source is a breakpoint, after which ngspice
+   restarts with a short step, and an idle clock period costs about 30
+   time points for that alone. A clock source with 1 ns tanh edges and no
+   breakpoints took 59 % fewer time points at tt (precharged bench, 20 uA,
+   1 us hold), but read a ripple of 117 mV at tt and 169 mV at ff_hot,
+   against 70 and 96 mV in the reference of note 4.6, with bursts of up to
+   four packets. With trtol 2 it took as many time points as the pulse
+   source at trtol 7 and still read 119 and 152 mV. The pulse source is
+   kept. A vntol of 10 uV or an abstol of 100 pA saved under 2 % of the
+   iterations in a 6 us run at tt and is not used either.

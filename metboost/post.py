@@ -19,8 +19,8 @@ from metboost.benchdata import read_table
 from metboost.measure import MeasureError
 
 TARGET_V = 7.5
-WINDOW_START_S = 15e-6
-WINDOW_STOP_S = 25e-6
+WINDOW_START_S = 3e-6
+WINDOW_STOP_S = 13e-6
 HOLD_S = 10e-6
 
 # ------------------------------------------------------------ column names

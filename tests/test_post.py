@@ -26,12 +26,12 @@ def write_table(path, columns):
 
 def synthetic_regulation(t_en=0.5e-6, ripple=0.08, mean=7.52,
                          idd=250e-6, iload=20e-6):
-    t = np.linspace(0, t_en + 26e-6, 26001)
+    t = np.linspace(0, t_en + 14e-6, 14001)
     vdd = np.full_like(t, 1.8)
     en = np.where(t < t_en, 0.0, 1.8)
     phase = (t / 0.4e-6) % 1.0
     vhv = mean + ripple * (np.abs(2 * phase - 1) - 0.5)
-    vhv = np.where(t < t_en + 8e-6, 1.8, vhv)
+    vhv = np.where(t < t_en + 2e-6, 1.8, vhv)
     return {"time": t, "v(vhv)": vhv, "v(vdd)": vdd, "v(en)": en,
             "i(vidd)": np.full_like(t, idd), "i(viload)": np.full_like(
                 t, iload)}
@@ -51,7 +51,7 @@ def test_regulation_figures(tmp_path):
 
 def test_regulation_window_follows_enable(tmp_path):
     late = synthetic_regulation(t_en=2e-6)
-    late["v(vhv)"] = np.where(late["time"] < 2e-6 + 14.9e-6, 6.0,
+    late["v(vhv)"] = np.where(late["time"] < 2e-6 + 2.9e-6, 6.0,
                               late["v(vhv)"])
     write_table(tmp_path / "regulation.txt", late)
     assert post.regulation(str(tmp_path))["vhv_min_v"] > 7.4
