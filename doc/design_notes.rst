@@ -174,6 +174,41 @@ showed them.
    pairs, and the design review gives the leakage ratio at which each of
    them would put 5.0 V on one unit.
 
+1.15 Phases below ground and logic ringing at ff_hot
+   In the stress bench at ff_hot the last ph1 and ph2 driver stages read
+   2.32 V between two terminals (XPD1D and XND1D), and many outputs of the
+   clock logic and of the standard cells swung from about -0.13 V to
+   VDD + 0.18 V. The first 4.5 us of the stress sequence (en raised at
+   0.3 us, dropped at 3 us and raised again at 4 us) was run at ff_hot with
+   the default tolerance, with a reference (trtol 1, largest step 0.02 ns)
+   and with Gear. The table below gives the extremes.
+
+   ==========================================  =========  =========  =========
+   Node or device group                        Default    Reference  Gear
+   ==========================================  =========  =========  =========
+   ph1, lowest                                 -0.338 V   -0.320 V   -0.326 V
+   ph3, lowest                                 -0.187 V   -0.222 V   -0.216 V
+   d4a, highest                                2.161 V    1.997 V    1.992 V
+   pclk, highest                               2.126 V    2.017 V    2.000 V
+   reset1, highest                             1.988 V    2.097 V    2.033 V
+   Last driver stages, largest across          2.317 V    2.300 V    2.306 V
+   Clock logic ahead of them, largest across   2.223 V    2.139 V    2.091 V
+   Standard cells, largest across pins         2.191 V    2.078 V    2.046 V
+   ==========================================  =========  =========  =========
+
+   The overshoot of the logic is ringing of the trapezoidal rule at the
+   default tolerance. The phases are pulled below ground in every setting,
+   so that is circuit behaviour: when ph2 falls, the chain pulls ph1 down
+   through the pump capacitors faster than its driver can hold it, and ph3
+   and ph4 are pulled down the same way. The undershoot of ph1 is largest
+   when a drained chain starts (-0.34 V) and falls to about -0.12 V near
+   regulation, while ph3 and ph4 stay near -0.2 V throughout. With three
+   times the pull-down width in the last ph1 and ph2 stages and twice that
+   of ph3 and ph4, and the predrivers unchanged, ph1 still reached -0.22 V
+   and ph3 -0.14 V (default tolerance), so the drivers alone do not bring
+   these devices under 2.1 V. Nothing was changed here, and the stress
+   bench reads 2.32 V on XPD4B at ff_hot.
+
 2 Divider and comparator
 ========================
 
@@ -255,6 +290,48 @@ showed them.
    compensation unit of the drawn string is now 16 x 11.4 um, which
    centres the lag at 0.5, -2.9 and 1.5 ns.
 
+2.11 Comparator nodes past the rails at start and stop
+   The stress bench read pb at 2.17 V and nor at 2.13 V at ff_hot, and
+   dech at -0.26 V at tt. A deck of the comparator alone, with run cycled
+   under both decisions and a reference tolerance (trtol 1, largest step
+   0.02 ns), found three causes.
+
+   * pa and pb rise to 2.15 V at ff_hot just after run rises, not when it
+     falls. The 22/1 input pair forms its channel as the tail turns on and
+     draws part of that charge from its drains. Slowing the tail switches
+     does not help, because the same charge still comes from the drains.
+     pa and pb are now held at VDD by two PMOS devices until runh rises,
+     about 3 ns after run at ff_hot. runh rises through a long PMOS whose
+     gate stays on vss and a 24.5 fF MIM. A first version with the long
+     device's gate on runb coupled its channel charge into runh, which then
+     swung from -0.5 to 2.6 V.
+   * nor sat between two off devices while stopped and was lifted when runb
+     rose. An NMOS now pulls it low while stopped.
+   * dech fell to -0.15 V at ff_hot when run fell, and to -0.22 V once nor
+     was pulled low as well, because XMDP dropped dec in about 0.1 ns and
+     the inverter coupled that edge into dech. A long device that stays on
+     now slows the park of dec. A longer XMDP instead kicked dec to -0.28 V
+     as it turned off.
+
+   With 0.15 um devices in the new paths, the stopped comparator drew
+   165 nA at ff_hot. XMO1 and the runh switch are 0.18 um long, and it now
+   draws 11.6 nA against 9.5 nA before (comparator_hyst). The table below
+   gives what the changes cost.
+
+   =============================  ====================  ====================
+   Figure                         Before                After
+   =============================  ====================  ====================
+   Delay, 67 uV/ns ramp           16.2, 15.5, 18.3 ns   16.3, 15.7, 18.5 ns
+   Delay, 7 mV step               11.5, 10.8, 12.5 ns   11.5, 11.0, 12.7 ns
+   Tap kick at start              9.7, 13.6, 5.1 mV     9.1, 13.1, 3.9 mV
+   Devices                        31 MOS, one MIM       38 MOS, two MIM
+   =============================  ====================  ====================
+
+   Each figure is given at tt, ss_cold and ff_hot (comparator_delay and
+   comparator_start). In the stress bench the largest voltage across a
+   comparator device is now 1.92, 1.74 and 2.13 V at tt, ss_cold and
+   ff_hot, against 2.09 V at tt and 2.17 V at ff_hot before.
+
 3 Discharge stage and logic
 ===========================
 
@@ -321,6 +398,29 @@ showed them.
    0.41 ns after want falls and is cleared by dis and by en. With two flop
    loads left on it, the and2_4 clock gate of note 3.6 is more than the
    net needs, and it is kept as it is.
+
+3.9 Discharge nodes past the rails
+   While stopped, gdc floated up to 2.22 V at ff_hot on the leakage of
+   XMN3, with gdiv at VHV and every device below it off, which put 2.38 V
+   across XMN4 (stress bench). kbias was kicked to -0.35 V at ff_hot and
+   -0.27 V at tt each time park fell, because XMB1 draws its channel charge
+   partly from kbias, a diode node with no current yet. High-Vt PMOS
+   devices gated by run now hold gdc and gda at VDD while stopped. The hold
+   on gdc alone still left 2.11 V across XMN4 at ff_hot, because run
+   falling kicks gda to -0.13 V before arm is up (reference tolerance). A
+   10 x 10 um MIM on kbias takes the kick, which is now -0.03 V at ff_hot,
+   and kbias settles in about 100 ns. Keeping XMB1 on with its gate on vss
+   behind a short switch also removed the kick, but left the node between
+   them floating during the supply ramp, where it fell to -2.0 V in the
+   stress bench at ff_hot.
+
+   The fall and the hold current are unchanged (discharge_fall), the latch
+   flips both ways and arm falls after 101, 112 and 100 ns as before
+   (discharge_latch), and the shutdown current is 0.066 uA at ff_hot
+   (powerdown). low_side_max_v of discharge_latch now reads VDD (1.82,
+   1.65 and 2.00 V at tt, ss_cold and ff_hot), because gdc is held there.
+   In the stress bench the largest voltage across a discharge device is
+   now 1.85, 1.74 and 2.01 V at tt, ss_cold and ff_hot.
 
 4 Whole-circuit simulation
 ==========================

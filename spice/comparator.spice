@@ -40,6 +40,25 @@ XM2    pb     vref   tail1  vss    sky130_fd_pr__nfet_01v8     w=22   l=1
 XRA    vdd    pa     vss    sky130_fd_pr__res_xhigh_po_0p69 l=86
 XRB    vdd    pb     vss    sky130_fd_pr__res_xhigh_po_0p69 l=86
 
+* ------------------------------------------------------------ start-up hold
+* When run rises, the input pair forms its channel and draws part of that
+* charge from its drains, which lifted pa and pb to 2.17 V at ff_hot. Both
+* are held at VDD until runh is up, about 3 ns after the tails turn on at
+* ff_hot. runh rises through a long device whose gate stays on vss, so that
+* no gate edge couples into it, and the MIM sets the delay. The 0.18 um
+* lengths keep the leakage of the stopped comparator near 10 nA at ff_hot.
+XMEN3  runx   vss    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=2
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEN4  runh   runb   runx   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.18
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEN5  runh   runb   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCH    runh   vss    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XMHA   pa     runh   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.18
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHB   pb     runh   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.18
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ------------------------------------------------------------ start-up charge
 * When run rises, tail1 falls by about 0.4 V and the pair draws about 15 fC
 * from fb, which would kick the tap by 25 mV. tailm1 rises by about 0.5 V at
@@ -88,8 +107,11 @@ XMN1   mir    mir    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5
 XMN2   dec    mir    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Park dec low when stopped, or it floats to mid-rail and the inverter draws
-* microamperes at ff_hot.
-XMDP   dec    runb   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+* microamperes at ff_hot. A long device that stays on slows the park, because
+* a sharp fall of dec coupled into dech and took it to -0.22 V at ff_hot.
+XMDP   dec    runb   dpark  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMDR   dpark  vdd    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------ output
@@ -99,13 +121,18 @@ XMI1   dech   dec    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI2   dech   dec    vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMO1   nor    runb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.5  l=0.15
+XMO1   nor    runb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.5  l=0.18
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMO2   want   dech   nor    vdd    sky130_fd_pr__pfet_01v8     w=1.5  l=0.15
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMO3   want   dech   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMO4   want   runb   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* nor is pulled low while stopped. Left between two off devices, it was
+* lifted to 2.13 V at ff_hot when runb rose. XMO1 is 0.18 um long, so that
+* it leaks little into this path at ff_hot.
+XMO5   nor    runb   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- wire-load estimates

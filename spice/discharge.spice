@@ -29,10 +29,18 @@ XMN3  gdiv  vdd   gdc   vss  sky130_fd_pr__nfet_g5v0d10v5  w=0.42 l=0.5  ad=0.12
 XMN4  gdc   arm   gda   vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29 as=0.29 pd=2.6  ps=2.6
 XMN5  gda   run   vss   vss  sky130_fd_pr__nfet_01v8       w=1    l=0.15 ad=0.29 as=0.29 pd=2.6  ps=2.6
 XMN6  gdc   kbias vss   vss  sky130_fd_pr__nfet_01v8       w=0.42 l=8    ad=0.12 as=0.12 pd=1.4  ps=1.4
+* Hold gdc and gda at VDD while stopped. gdc floated up to 2.2 V on the
+* leakage of XMN3, and when run falls gda is kicked below ground until arm
+* is up. High-Vt, so that they leak far less than the keeper sinks.
+XMP5  gdc   run   vdd   vdd  sky130_fd_pr__pfet_01v8_hvt   w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XMP6  gda   run   vdd   vdd  sky130_fd_pr__pfet_01v8_hvt   w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4  ps=1.4
 
 * ------------------------------------------------------------ keeper bias
-* About 1 uA from VDD while running only, mirrored down 76 times
+* About 1 uA from VDD while running only, mirrored down 76 times. The MIM
+* takes the channel charge that XMB1 draws from kbias when park falls,
+* which kicked kbias to -0.35 V at ff_hot. It settles in about 100 ns.
 XMB1  kbias park  vdd   vdd  sky130_fd_pr__pfet_01v8       w=0.42 l=8    ad=0.12 as=0.12 pd=1.4  ps=1.4
+XCB   kbias vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMB2  kbias kbias vss   vss  sky130_fd_pr__nfet_01v8       w=4    l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
 
 * ------------------------------------------------------------ arm timer
