@@ -207,7 +207,10 @@ showed them.
    of ph3 and ph4, and the predrivers unchanged, ph1 still reached -0.22 V
    and ph3 -0.14 V (default tolerance), so the drivers alone do not bring
    these devices under 2.1 V. Nothing was changed here, and the stress
-   bench reads 2.32 V on XPD4B at ff_hot.
+   bench reads 2.32 V on XPD4B at ff_hot. The whole stress sequence at
+   ff_hot under Gear, after the changes of notes 2.11 and 3.9, reads 2.31 V
+   on XPD1D, 2.08 V on the standard cells, 2.06 V in the comparator and
+   2.01 V in the discharge stage.
 
 2 Divider and comparator
 ========================
@@ -330,7 +333,9 @@ showed them.
    Each figure is given at tt, ss_cold and ff_hot (comparator_delay and
    comparator_start). In the stress bench the largest voltage across a
    comparator device is now 1.92, 1.74 and 2.13 V at tt, ss_cold and
-   ff_hot, against 2.09 V at tt and 2.17 V at ff_hot before.
+   ff_hot, against 2.09 V at tt and 2.17 V at ff_hot before. The 2.13 V is
+   ringing of want and dech at a decision while regulating, and the same
+   sequence under Gear reads 2.06 V.
 
 3 Discharge stage and logic
 ===========================
