@@ -207,7 +207,10 @@ showed them.
    of ph3 and ph4, and the predrivers unchanged, ph1 still reached -0.22 V
    and ph3 -0.14 V (default tolerance), so the drivers alone do not bring
    these devices under 2.1 V. Nothing was changed here, and the stress
-   bench reads 2.32 V on XPD4B at ff_hot. The whole stress sequence at
+   bench reads 2.32 V on XPD4B at ff_hot.
+   Last stages in nfet_g5v0d10v5 and pfet_g5v0d10v5 would carry the
+   swing, but their threshold leaves little drive from 1.62 V at ss_cold,
+   and they were not tried. The row of 2.1 V stays unmet and listed. The whole stress sequence at
    ff_hot under Gear, after the changes of notes 2.11 and 3.9, reads 2.31 V
    on XPD1D, 2.08 V on the standard cells, 2.06 V in the comparator and
    2.01 V in the discharge stage.
@@ -520,23 +523,23 @@ showed them.
    the Newton iterations of the whole run, which track CPU time better than
    seconds on a shared machine.
 
-   =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
-   Corner   Setting                      VHV mean   Ripple   Idd       Efficiency  Packet, mean     Packets a  Iterations
-                                                                                   and largest      burst
-   =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
-   tt       reference                    7.4970 V   70.7 mV  259.3 uA  32.19 %     31.8 / 33.8 mV   2.33 / 3   609824
-   tt       trtol 15, bypass             7.4929 V   88.4 mV  260.2 uA  32.04 %     31.6 / 54.6 mV   2.10 / 4   171650
-   tt       trtol 7                      7.4972 V   76.9 mV  263.7 uA  31.64 %     32.1 / 42.5 mV   2.26 / 3   237370
-   tt       trtol 7, bypass              7.4946 V   70.9 mV  260.0 uA  32.07 %     31.8 / 33.7 mV   2.20 / 3   237725
-   tt       trtol 7, bypass, chgtol      7.4914 V   79.4 mV  262.0 uA  31.80 %     32.3 / 41.7 mV   2.05 / 3   188031
-   tt       trtol 3, bypass, chgtol      7.4929 V   70.7 mV  258.3 uA  32.27 %     31.9 / 34.1 mV   2.18 / 3   231368
-   ff_hot   reference                    7.5027 V   88.1 mV  263.7 uA  28.84 %     42.6 / 44.1 mV   1.88 / 2   523217
-   ff_hot   trtol 15, bypass             7.4964 V   126.5 mV 268.6 uA  28.25 %     43.1 / 59.0 mV   1.86 / 3   135277
-   ff_hot   trtol 7                      7.5031 V   119.5 mV 269.3 uA  28.24 %     42.5 / 81.5 mV   1.84 / 3   185063
-   ff_hot   trtol 7, bypass              7.4977 V   121.3 mV 272.1 uA  27.90 %     43.5 / 82.5 mV   1.84 / 3   184117
-   ff_hot   trtol 7, bypass, chgtol      7.4939 V   91.8 mV  267.6 uA  28.34 %     42.4 / 44.3 mV   1.79 / 2   149378
-   ff_hot   trtol 3, bypass, chgtol      7.4817 V   214.2 mV 262.3 uA  28.83 %     42.4 / 48.3 mV   1.94 / 6   200565
-   =======  ===========================  =========  =======  ========  ==========  ===============  =========  ==========
+   =======  ===========================  =========  ========  ========  ==========  ===============  =========  ==========
+   Corner   Setting                      VHV mean   Ripple    Idd       Efficiency  Packet, mean     Packets a  Iterations
+                                                                                    and largest      burst
+   =======  ===========================  =========  ========  ========  ==========  ===============  =========  ==========
+   tt       reference                    7.4970 V   70.7 mV   259.3 uA  32.19 %     31.8 / 33.8 mV   2.33 / 3   609824
+   tt       trtol 15, bypass             7.4929 V   88.4 mV   260.2 uA  32.04 %     31.6 / 54.6 mV   2.10 / 4   171650
+   tt       trtol 7                      7.4972 V   76.9 mV   263.7 uA  31.64 %     32.1 / 42.5 mV   2.26 / 3   237370
+   tt       trtol 7, bypass              7.4946 V   70.9 mV   260.0 uA  32.07 %     31.8 / 33.7 mV   2.20 / 3   237725
+   tt       trtol 7, bypass, chgtol      7.4914 V   79.4 mV   262.0 uA  31.80 %     32.3 / 41.7 mV   2.05 / 3   188031
+   tt       trtol 3, bypass, chgtol      7.4929 V   70.7 mV   258.3 uA  32.27 %     31.9 / 34.1 mV   2.18 / 3   231368
+   ff_hot   reference                    7.5027 V   88.1 mV   263.7 uA  28.84 %     42.6 / 44.1 mV   1.88 / 2   523217
+   ff_hot   trtol 15, bypass             7.4964 V   126.5 mV  268.6 uA  28.25 %     43.1 / 59.0 mV   1.86 / 3   135277
+   ff_hot   trtol 7                      7.5031 V   119.5 mV  269.3 uA  28.24 %     42.5 / 81.5 mV   1.84 / 3   185063
+   ff_hot   trtol 7, bypass              7.4977 V   121.3 mV  272.1 uA  27.90 %     43.5 / 82.5 mV   1.84 / 3   184117
+   ff_hot   trtol 7, bypass, chgtol      7.4939 V   91.8 mV   267.6 uA  28.34 %     42.4 / 44.3 mV   1.79 / 2   149378
+   ff_hot   trtol 3, bypass, chgtol      7.4817 V   214.2 mV  262.3 uA  28.83 %     42.4 / 48.3 mV   1.94 / 6   200565
+   =======  ===========================  =========  ========  ========  ==========  ===============  =========  ==========
 
    chgtol here is 1e-13, ten times the default. Only ngspice's default
    truncation tolerance (trtol 7, no bypass) holds the mean of VHV within
@@ -558,15 +561,15 @@ showed them.
    13 us after enable, with a 1 us hold), at 20 uA. Time points are given
    in place of iterations, because the reference run printed no counters.
 
-   =======  ===========  =========  =======  ========  ==========  ===============  =========  ===========
-   Corner   Setting      VHV mean   Ripple   Idd       Efficiency  Packet, mean     Packets a  Time points
-                                                                   and largest      burst
-   =======  ===========  =========  =======  ========  ==========  ===============  =========  ===========
-   tt       reference    7.4926 V   69.6 mV  254.4 uA  32.76 %     30.3 / 33.3 mV   2.27 / 3   57161
-   tt       trtol 7      7.4937 V   80.8 mV  255.4 uA  32.63 %     30.3 / 46.8 mV   2.25 / 3   17566
-   ff_hot   reference    7.4986 V   96.0 mV  260.6 uA  29.13 %     43.8 / 45.8 mV   1.98 / 2   52386
-   ff_hot   trtol 7      7.4978 V   127.3 mV 264.9 uA  28.65 %     43.8 / 73.3 mV   1.94 / 3   14751
-   =======  ===========  =========  =======  ========  ==========  ===============  =========  ===========
+   =======  ===========  =========  ========  ========  ==========  ===============  =========  ===========
+   Corner   Setting      VHV mean   Ripple    Idd       Efficiency  Packet, mean     Packets a  Time points
+                                                                    and largest      burst
+   =======  ===========  =========  ========  ========  ==========  ===============  =========  ===========
+   tt       reference    7.4926 V   69.6 mV   254.4 uA  32.76 %     30.3 / 33.3 mV   2.27 / 3   57161
+   tt       trtol 7      7.4937 V   80.8 mV   255.4 uA  32.63 %     30.3 / 46.8 mV   2.25 / 3   17566
+   ff_hot   reference    7.4986 V   96.0 mV   260.6 uA  29.13 %     43.8 / 45.8 mV   1.98 / 2   52386
+   ff_hot   trtol 7      7.4978 V   127.3 mV  264.9 uA  28.65 %     43.8 / 73.3 mV   1.94 / 3   14751
+   =======  ===========  =========  ========  ========  ==========  ===============  =========  ===========
 
    The default holds the mean of VHV within 1.1 mV and the supply current
    and efficiency within 1.6 % of the reference. Its ripple reads 16 % and
@@ -625,18 +628,18 @@ showed them.
    clean-clone CI run of 2026-12-21 (window 15 to 25 us), at 20 uA except
    where noted.
 
-   ==================  ========  =========  =======  ========  ==========  ===========
-   Corner              Start     VHV mean   Ripple   Idd       Efficiency  Time points
-   ==================  ========  =========  =======  ========  ==========  ===========
-   tt                  drained   7.4936 V   91.5 mV  253.3 uA  32.91 %     34920
-   tt                  held 1us  7.4937 V   80.8 mV  255.4 uA  32.63 %     17566
-   ss_cold             drained   7.4859 V   51.9 mV  292.0 uA  31.62 %     48438
-   ss_cold             held 1us  7.4862 V   52.4 mV  292.9 uA  31.53 %     24445
-   ff_hot              drained   7.4987 V   97.4 mV  260.8 uA  29.11 %     29073
-   ff_hot              held 1us  7.4978 V   127.3 mV 264.9 uA  28.65 %     14751
-   ss_cold, 30 uA      drained   7.4848 V   41.8 mV  448.1 uA  32.19 %     58179
-   ss_cold, 30 uA      held 2us  7.4847 V   51.1 mV  446.6 uA  32.30 %     36043
-   ==================  ========  =========  =======  ========  ==========  ===========
+   ==================  ========  =========  ========  ========  ==========  ===========
+   Corner              Start     VHV mean   Ripple    Idd       Efficiency  Time points
+   ==================  ========  =========  ========  ========  ==========  ===========
+   tt                  drained   7.4936 V   91.5 mV   253.3 uA  32.91 %     34920
+   tt                  held 1us  7.4937 V   80.8 mV   255.4 uA  32.63 %     17566
+   ss_cold             drained   7.4859 V   51.9 mV   292.0 uA  31.62 %     48438
+   ss_cold             held 1us  7.4862 V   52.4 mV   292.9 uA  31.53 %     24445
+   ff_hot              drained   7.4987 V   97.4 mV   260.8 uA  29.11 %     29073
+   ff_hot              held 1us  7.4978 V   127.3 mV  264.9 uA  28.65 %     14751
+   ss_cold, 30 uA      drained   7.4848 V   41.8 mV   448.1 uA  32.19 %     58179
+   ss_cold, 30 uA      held 2us  7.4847 V   51.1 mV   446.6 uA  32.30 %     36043
+   ==================  ========  =========  ========  ========  ==========  ===========
 
    The means agree within 1 mV and the supply current and efficiency
    within 1.6 %. The ripple differs as two windows of the same steady
