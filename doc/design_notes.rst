@@ -496,16 +496,127 @@ showed them.
    its budget, and the open item cpu_budget keeps the figures.
 
 4.8 Short clock phases in skip mode
-   The plot of the typical regulation run (CI run of 2026-12-21, tt, 20 uA)
-   shows ph1 phases of 14.4, 12.1 and 9.2 ns among its 88 phases from 10
-   to 25 us after enable, where a full phase is about 23 ns. No row
-   measures the phase width. The one event traced, at ff_hot in the
-   convergence study of note 4.6, was the falling-edge skip flop resolving
-   about 13 ns late when want fell close to its clock edge, which gave two
-   packets 13 ns apart. The three events at tt were not traced. A short
-   phase shortens a transfer window, and the skip gate is meant to pass no
-   runt phase to the clock generator, so this stays an open item until it
-   is traced and either removed or shown harmless to the non-overlap gaps.
+   In the regulation bench at tt and ff_hot with 20 uA drawn and the
+   project's settings (trapezoidal, trtol 7, largest step 5 ns), pclk had
+   runts of 0.6 to 2.6 ns and pulses of 6 to 17 ns, which the clock
+   generator passed on as short phases. They are made by the solver and not
+   by the circuit. Between its clock edges a flop of the kit holds its
+   state in its own feedback loop only, and the kit's cell netlist gives
+   the loop nodes no wiring capacitance and no junction area, so they carry
+   little more than gate capacitance. A step of 0.1 ns or more is long
+   against the switching of these nodes. Within one step the solver no
+   longer keeps the order of events inside a flop, and Newton's iteration
+   can leave a held latch in its other state.
+
+   Two kinds of event were traced. At a clock edge, one step of 0.1 to 0.4
+   ns carried the edge of gated_clk, the new output of the flop clocked by
+   it and the closing of the other flop's slave latch, so the other flop
+   took the new data. fall_phase followed rise_phase on a rising edge, and
+   rise_phase took its master's value on a falling edge. Near an edge of
+   want, 3 to 12 ns from any clock edge, a step of 0.2 to 5 ns flipped the
+   flop whose slave was closed, and trapezoidal ringing followed, with
+   values that change sign from step to step. With Gear the mux output and
+   fall_phase jumped to VDD while want was at 0.25 V, far below any input
+   threshold (pump_ctrl alone, ff_hot), and in the whole circuit fall_phase
+   dropped and came back while want was at 2 mV.
+
+   The logic was simulated alone at ff_hot and tt, with its loads, the
+   clock through 500 ohm and want from a tanh source through 200 ohm and 10
+   fF. want falls at 120.5 ns plus an offset of 0 to 49 ns, which spans one
+   clock period, and rises 60 ns later, with a 10-90 % time of 0.3, 1, 3 or
+   10 ns. Both flops are high from the falling clock edge at 145.5 ns, so
+   the offsets from 25 to 49 ns let want fall in the state of the traced
+   events. A case fails when a flop output crosses mid-supply other than
+   within 3 ns of its own clock edge. Segmented clock edges means a PWL
+   clock with the same 1 ns ramps drawn in four segments, so that each
+   corner is a breakpoint and the solver restarts with a short step under
+   every edge of gated_clk. The results are given in the following table.
+
+   ======  =========================================  =====  ======  ==========  ===========
+   Corner  Setting                                    Cases  Failed  pclk under  Time points
+                                                                     20 ns       a case
+   ======  =========================================  =====  ======  ==========  ===========
+   ff_hot  reference (trtol 1, largest step 0.01 ns)     27       0           0        30083
+   ff_hot  project                                      200     200           0          237
+   ff_hot  largest step 1 ns                            200     200           0          426
+   ff_hot  largest step 0.5 ns                          100       1           0          725
+   ff_hot  trtol 1                                      100       2           1          470
+   ff_hot  Gear                                         200       4           0          341
+   ff_hot  segmented clock edges                        100       3           1          419
+   ff_hot  same, largest step 1 ns                      100       5           4          619
+   tt      reference                                     14       0           0        30083
+   tt      project                                      200       7           3          254
+   tt      segmented clock edges                        100       4           2          434
+   tt      same, trtol 3                                100       2           1          505
+   tt      same, trtol 1                                100       3           2          635
+   tt      same, largest step 1 ns                      100       0           0          628
+   ======  =========================================  =====  ======  ==========  ===========
+
+   In the reference no flop output moved by more than 82 mV between its own
+   clock edges, whatever the time or rate of the want edge, and no case
+   gave a short pclk pulse. On a rising edge at ff_hot, rise_phase reached
+   mid-supply 0.17 ns after gated_clk and the new data reached the
+   falling-edge flop 0.27 ns after it, well after that flop's slave had
+   closed. With the project's settings the step that held this edge was
+   0.32 ns long, and fall_phase rose with rise_phase in every case. No
+   event is the late decision of a metastable flop either. The netlist
+   spice/pump_ctrl.spice matches the RTL and the kit's pin order of every
+   cell (CLK or CLK_N, D, RESET_B, VGND, VNB, VPB, VPWR, Q for dfrtp_1 and
+   dfrtn_1). In the whole-circuit runs that probed it, run stayed between
+   1.795 and 1.803 V at tt and between 1.972 and 1.983 V at ff_hot, and VDD
+   above 1.968 V at ff_hot, so neither can reset or clock a flop.
+
+   The whole circuit was run with the regulation bench and probes on pclk,
+   want, the flops and the phases, at 20 uA, with the extracted chain. The
+   events are counted from 3 us after enable to the end of the 13.6 us run,
+   and the figures are taken over the bench's window. Flop events count the
+   crossings of mid-supply by either flop output away from its own clock
+   edge. The results are given in the following table.
+
+   ======  =====================  ======  ======  ==========  ========  ========  ========
+   Corner  Setting                Time    Flop    pclk under  VHV mean  Ripple    Idd
+                                  points  events  20 ns
+   ======  =====================  ======  ======  ==========  ========  ========  ========
+   tt      project                 17617       5           3  7.4926 V  72.7 mV   253.1 uA
+   tt      Gear                    27357       9           4  7.4939 V  87.6 mV   247.3 uA
+   tt      segmented clock edges   25893       5           4  7.4937 V  80.7 mV   254.8 uA
+   tt      largest step 0.5 ns     37767       0           0  7.4928 V  71.7 mV   254.9 uA
+   tt      segmented, 0.5 ns       45128       0           0  7.4930 V  69.7 mV   254.8 uA
+   ff_hot  project                 14364      17           7  7.4977 V  115.2 mV  265.2 uA
+   ff_hot  largest step 1 ns       22454       6           0  7.4983 V  115.4 mV  263.5 uA
+   ff_hot  Gear                    23785       9           3  7.4993 V  95.2 mV   256.8 uA
+   ff_hot  segmented clock edges   22669       8           4  7.4988 V  97.1 mV   265.1 uA
+   ff_hot  largest step 0.5 ns     34868       2           0  7.4986 V  96.9 mV   260.9 uA
+   ff_hot  segmented, 0.5 ns       42326       3           0  7.4996 V  97.3 mV   263.8 uA
+   ======  =====================  ======  ======  ==========  ========  ========  ========
+
+   Short phases need short steps under the edges of want as well as of the
+   clock, and no setting tried gives them cheaply. A largest step of 0.5 ns
+   removed every short pclk pulse and phase at both corners in the whole
+   circuit, at 2.14 times the time points of the project's settings at tt
+   and 2.43 times at ff_hot, but at ff_hot two or three flop events a run
+   remained, with or without segmented clock edges, and happened not to
+   shorten a phase. Segmented clock edges alone removed the events at clock
+   edges and none near edges of want, at 1.47 and 1.58 times the time
+   points. Both together cost 2.56 and 2.95 times and still left three
+   events at ff_hot. Gear and a largest step of 1 ns left events in the
+   whole circuit, and trtol 1 or 3 left them in the logic alone. No change
+   to the RTL is needed, because no event is real.
+
+   The benches keep the project's settings, because CI cannot carry twice
+   the time points (note 4.7). Their means and supply current agree with
+   the runs with a largest step of 0.5 ns within 1 mV and 2 %. Their ripple
+   can include the extra packets of these events. In both runs at ff_hot
+   that read about 115 mV, the highest point of VHV came 16 and 38 ns after
+   a flop event, against 97 mV with a largest step of 0.5 ns, which
+   suggests that these events add to the ripple read at ff_hot. Where a
+   ripple figure must be free of short phases, a largest step of 0.5 ns is
+   the cheapest setting found, although at ff_hot it makes the events rarer
+   rather than removing them. The bench benches/blocks/pump_ctrl_skip.sp
+   repeats six cases of the reference and prints skip_hold_v, the largest
+   swing of a skip flop output between its own clock edges. It reads 0.066
+   V at tt and 0.087 V at ff_hot, against 0.019 V and 2.05 V with the
+   project's settings.
 
 4.9 Regulation bench started from a precharged output
    In a regulation run that starts drained, the start-up ramp takes 4 to
