@@ -50,7 +50,7 @@ regulation: setup all
 # block's shortest bench, once at each crossing of benches/crossings.toml.
 # A bench that fails is kept in the logs, and doc/crossings.rst records
 # every figure.
-CROSSINGS        := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rc_high,ff_hot_rc_low
+CROSSINGS        := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_rc_high,ff_hot_rc_low,ss_cold_high
 CROSSING_BENCHES := stress clock_phases comparator_delay divider_lag \
                     discharge_fall pump_ctrl_tran pump_drive
 

@@ -245,27 +245,33 @@ was done about them are listed in the table below.
        (design note 1.9). The benches use ngspice's default truncation
        tolerance, the only setting of those tried that holds the mean of
        VHV within 5 mV and supply current and efficiency within 3 % of
-       the reference at tt and ff_hot (design note 4.6). Its ripple reads
-       20 % and 32 % above the reference with the same packet heights and
-       packets a burst, so it gives the more pessimistic worst burst.
-     - Convergence study of design note 4.6; lowest node of the stress
-       bench (vnode_min_v), now -0.27, -0.34 and -0.35 V at tt, ss_cold
-       and ff_hot, on kbias of the discharge stage and a logic node, with
-       no pump node below 0 V.
+       the reference at tt and ff_hot (design note 4.6). The study was
+       repeated on the extracted chain and the precharged bench, where the
+       default stays within 1.1 mV and 1.6 %. Its ripple reads 16 % and
+       33 % high with the same mean packet. The extra height comes from
+       flop events and short pclk phases that the long steps of the
+       default make in the kit's lightly loaded flops. A largest step of
+       0.5 ns removes the short phases at 2.1 to 2.4 times the time
+       points, which CI cannot carry (design note 4.8), so the ripple of
+       CI errs high and the item short_phases stays open.
+     - Convergence study of design note 4.6, run twice; lowest node of
+       the stress bench (vnode_min_v).
    * - T2
      - The sense nodes of the clock generator swung from -0.63 to 2.47 V
        at ff_hot, and no row checked the 1.8 V devices.
      - high
      - The gaps are set by a poly RC, and the sense nodes drive only
-       gates whose sources sit on a rail (design note 1.8). The stress
-       bench prints the largest voltage across any 1.8 V device
-       (vthin_max_v). Its row of 2.1 V is not added yet, because the
-       keeper bias of the discharge stage (kbias) is kicked below ground
-       when park falls, which puts 2.07 V across XMB1 at tt in the first
-       0.6 us. The item thin_oxide_row is open.
-     - clock_phases bench (1.93, 1.71 and 2.09 V across any 1.8 V device
-       of the block at tt, ss_cold and ff_hot); vthin_max_v of the stress
-       bench.
+       gates whose sources sit on a rail (design note 1.8). The discharge
+       stage holds gdc and gda at VDD while stopped and has a MIM on
+       kbias, and the comparator holds pa, pb and nor while stopped
+       (design notes 2.11 and 3.9). The row thin_oxide holds
+       vthin_max_v to 2.1 V. It reads 2.04, 1.92 and 2.32 V at tt,
+       ss_cold and ff_hot in the stress bench, where the chain pulls ph1
+       to -0.34 V and ph3 and ph4 to -0.2 V through the pump capacitors
+       as the other phase falls. Last stages three and two times wider
+       still left ph1 at -0.22 V (design note 1.15), so the row is listed
+       as out of reach after three attempts.
+     - Row thin_oxide (stress bench), listed in signoff/pending.
    * - T3
      - Sixteen MIM pairs a chain kept a middle node with no DC path.
      - medium
