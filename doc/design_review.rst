@@ -293,8 +293,8 @@ was done about them are listed in the table below.
        lifted the pg clamp to 5.24 V gate-source on XMP2.
      - medium
      - XMN1 is 2 um long (design note 3.7).
-     - Stress bench at that crossing, run once outside CI: 5.01 V on
-       XMP2.
+     - Stress bench at ss_cold_high, one of the crossings (metboost
+       crossings, section 2.2): 5.01 V on XMP2.
    * - T6
      - The divider's compensation was tuned on the merged-section model,
        whose capacitance to substrate sits at the section ends.

@@ -31,55 +31,63 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 
 ## Results
 
-The table below gives the worst figure of each row at each corner, from the
-clean-clone `make test` run on 2026-12-21 (signoff 1.6c). The pump chain is the
-netlist extracted from its layout. Every other block is simulated from its
-schematic with estimated wire loads, as the specification intends. The
-regulation rows under mismatch take the mean plus or minus 3 sigma of 5
-fixed-seed samples at 0 and 20 uA. The corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, low R and C) and ff_hot (ff, 1.98 V, 105 C,
-high R and C). Every whole-circuit bench uses ngspice's default truncation
-tolerance, which a convergence study against a tight reference chose
-(design note 4.6).
+The table below gives the worst figure of each row at each corner, from
+the clean-clone `make test` run of commit ce000a1 on 2026-12-21 (signoff
+1.6c). The pump chain is the netlist extracted from its layout. Every other
+block is simulated from its schematic with estimated wire loads, as the
+specification intends. The regulation rows under mismatch take the mean
+plus or minus 3 sigma of 5 fixed-seed samples at 0 and 20 uA. The
+regulation bench holds VHV at 7.4 V for the first 2 us after enable and
+takes its figures from 3 to 13 us after enable (design note 4.9). The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, low R and C) and
+ff_hot (ff, 1.98 V, 105 C, high R and C). Every whole-circuit bench uses
+ngspice's default truncation tolerance, which a convergence study against
+a tight reference chose (design note 4.6).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
-| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.638 V | 7.608 V | 7.645 V |
-| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.369 V | 7.373 V | 7.364 V |
-| VHV lowest at 30 uA | at least 7.2 V | 7.443 V | 7.461 V | 7.437 V |
-| Regulation error at 20 uA | at most 4 % | 0.63 % | 0.55 % | 0.72 % |
-| Ripple at 20 uA | at most 150 mV (60 stretch) | 91 mV | 52 mV | 97 mV |
-| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.9 % | 31.6 % | 29.1 % |
-| Supply current at 20 uA | at most 800 uA at tt | 253 uA |  |  |
-| Enable to 90 % of the step | at most 10 us | 3.76 us | 7.53 us | 2.84 us |
-| Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.85 us | 0.81 us | 0.99 us |
-| VHV distance from VDD, disabled | at most 100 mV | 0.06 mV | 0.29 mV | 0.02 mV |
-| Shutdown supply current | at most 5 uA | 0.002 uA | -0.029 uA | 0.063 uA |
-| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.75 V | 8.73 V | 8.91 V |
-| Largest gate-source voltage | at most 5.5 V | 4.33 V | 4.80 V | 4.27 V |
-| Largest voltage across a MIM unit | at most 5.0 V | 3.99 V | 4.18 V | 4.03 V |
-| Comparator delay, 67 uV/ns ramp | 30 / 45 / 20 ns | 16.2 ns | 15.5 ns | 18.3 ns |
-| Comparator delay, 7 mV step | 30 / 45 / 20 ns | 11.5 ns | 10.8 ns | 12.5 ns |
-| Divider tap lag, 25 units, 0.42 mV/ns ramp | within +-20 ns | 0.5 ns | -2.9 ns | 1.5 ns |
+| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.709 V | 7.680 V | 7.734 V |
+| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.312 V | 7.314 V | 7.297 V |
+| VHV lowest at 30 uA | at least 7.2 V | 7.444 V | 7.463 V | 7.419 V |
+| Regulation error at 20 uA | at most 4 % | 0.65 % | 0.55 % | 0.90 % |
+| Ripple at 20 uA | at most 150 mV (60 stretch) | 84 mV | 53 mV | 114 mV |
+| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.3 % | 31.4 % | 28.3 % |
+| Supply current at 20 uA | at most 800 uA at tt | 258 uA |  |  |
+| Enable to 90 % of the step | at most 10 us | 3.75 us | 7.51 us | 2.91 us |
+| Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.85 us | 0.82 us | 0.99 us |
+| VHV distance from VDD, disabled | at most 100 mV | 0.15 mV | 0.37 mV | 0.11 mV |
+| Shutdown supply current | at most 5 uA | -0.013 uA | -0.038 uA | 0.045 uA |
+| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.73 V | 8.70 V | 8.95 V |
+| Largest gate-source voltage | at most 5.5 V | 4.33 V | 4.80 V | 4.29 V |
+| Largest voltage across a MIM unit | at most 5.0 V | 3.99 V | 4.18 V | 4.11 V |
+| Comparator delay, 67 uV/ns ramp | 30 / 45 / 20 ns | 16.3 ns | 15.7 ns | 18.5 ns |
+| Comparator delay, 7 mV step | 30 / 45 / 20 ns | 11.5 ns | 11.0 ns | 12.7 ns |
+| Divider tap lag, 25 units, 0.42 mV/ns ramp | within +-20 ns | 0.5 ns | -2.9 ns | 1.6 ns |
 | Merged divider model lag minus the 25 units' | within +-2 ns | -0.05 ns | 0.39 ns | -0.41 ns |
 | Merged divider model DC error minus the 25 units', at VHV | within +-1 mV | 0.13 mV | 0.13 mV | 0.23 mV |
+| Largest voltage across a 1.8 V device (own row) | at most 2.1 V | 2.04 V | 1.92 V | 2.32 V |
 
-The stretch goals stand at an efficiency of 32.9 % at tt against 25 %
-(met) and a ripple of 91, 52 and 97 mV against 60 mV (met at ss_cold
-only). The six rows that the specification wants on the extracted pump
-are met on it at every corner.
+The stretch goals stand at an efficiency of 32.3 % at tt against 25 %
+(met) and a ripple of 84, 53 and 114 mV against 60 mV (met at ss_cold
+only). The ripple of CI errs high, because the default time step flips
+the kit's skip flops between clock edges now and then, which a reference
+does not do (design note 4.8). The six rows that the specification wants
+on the extracted pump are met on it at every corner. The project's own
+row on the 1.8 V devices is missed at ff_hot, where the chain pulls the
+clock phases below ground, and stands in `signoff/pending` as out of reach
+after three attempts. The model, the logic bench and the flow are not
+built yet.
 
-The CI run took 59 minutes on 8 cores and 395 CPU minutes, far
-over the 180 CPU minutes that a 2-core machine allows, and a 25 us
-whole-circuit run costs several times its budget of 3 CPU minutes. Both
-stand in `signoff/pending` as cpu_budget. The model, the logic bench and
-the flow are not built yet.
+The CI run took 37.5 minutes on 8 cores and 191 CPU minutes, against 30
+minutes and 180 CPU minutes, with other simulations running beside it for
+its first 25 minutes. It stands in `signoff/pending` as cpu_budget.
 
 ![Regulation at tt](doc/regulation_tt.png)
 
-The plot shows the typical regulation run of the same CI run: VHV rising
-from VDD after enable and regulating at 7.5 V, and, over the last
-microsecond, the ph1 clock phase and pump node A4 in skip mode.
+The plot shows the typical regulation run at 20 uA (`make regulation`, same
+circuit): VHV held at 7.4 V for 2 us after enable and then regulating at
+7.5 V, and, over the last microsecond, the ph1 clock phase and pump node
+A4 in skip mode.
 
 ## Pump chain layout
 
@@ -128,7 +136,7 @@ Two commands do all the set-up on a fresh machine.
 |-------------------|--------------|
 | `make regulation` | the main job: the typical regulation run at 20 uA, and `doc/regulation_tt.png` with VHV, ph1 and pump node A4 |
 | `make layout`     | `build/gds/pump_chain.gds` and its picture `doc/pump_chain.png`, from `layout/pump_chain.py` |
-| `make crossings`  | outside CI, the regulation, stress and block benches at the five crossings of `benches/crossings.toml`, with logs in `build/crossings` |
+| `make crossings`  | outside CI, the regulation, stress and block benches at the six crossings of `benches/crossings.toml`, with logs in `build/crossings` and the figures in `doc/crossings.rst` |
 | `make test`       | rebuilds the generated netlists, runs the pytest cases and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
 `.ci/run` calls `make test`. While working on one bench at one corner, use
