@@ -772,3 +772,27 @@ showed them.
    source at trtol 7 and still read 119 and 152 mV. The pulse source is
    kept. A vntol of 10 uV or an abstol of 100 pA saved under 2 % of the
    iterations in a 6 us run at tt and is not used either.
+
+4.11 CI time with the held start
+   A clean-clone .ci/run of commit ee06725 was run with an empty HOME and
+   CI set, on 8 cores with nothing else running, and its time was taken as
+   the wall time and the user and system time of all its processes. It
+   took 1633 s and 10205 CPU-s, that is 27.2 minutes and 170 CPU minutes.
+   The run before it, of commit ce000a1 with other simulations beside it
+   for its first 25 minutes, took 37.5 minutes and 191 CPU minutes and gave
+   the same figures, against 59 minutes and 395 CPU minutes with the
+   drained regulation bench. The table below gives the wall time of the
+   whole-circuit runs, with eight runs sharing the eight cores.
+
+   ==========  ====  ===========  ==========  =======
+   Bench       Runs  Length       Mean        Longest
+   ==========  ====  ===========  ==========  =======
+   regulation  36    13.6 us      212 s       447 s
+   startup     3     15.6 us      305 s       394 s
+   stress      3     21 us        292 s       371 s
+   powerdown   3     14.6 us      91 s        103 s
+   ==========  ====  ===========  ==========  =======
+
+   A regulation run averages 183 s at tt, 280 s at ss_cold and 172 s at
+   ff_hot. The CI budget is met, but a 25 us run would still take several
+   times 3 CPU minutes.

@@ -100,8 +100,17 @@ The findings of the first review are listed in the table below.
        serial extraction and flow steps.
      - medium
      - Faults aimed at short benches, the power-down hold cut to 10 us,
-       and the run time of one whole-circuit run measured and recorded.
-     - Not met. In the clean-clone CI run of 2026-12-21 a 25.6 us regulation run took 511 s at tt, 736 s at ss_cold and 360 s at ff_hot on average, and up to 1178 s at ss_cold, measured as the wall time of each run with eight runs sharing eight cores, against 3 CPU minutes. The whole CI run took 395 CPU minutes and 59 minutes on 8 cores, against 180 CPU minutes for a 2-core machine. Design notes 4.6 and 4.7 give the causes and the three attempts. Listed in signoff/pending.
+       the regulation and powerdown benches started from a held VHV
+       (design note 4.9), and the run time of the whole CI measured and
+       recorded.
+     - A clean-clone .ci/run of commit ee06725 (empty HOME, CI=true, 8
+       cores, nothing else running) took 1633 s wall and 10205 CPU-s
+       (user and system time of all its processes), that is 27.2 minutes
+       and 170 CPU minutes against 30 and 180 (design note 4.11). A 13.6 us
+       regulation run took 183 s at tt, 280 s at ss_cold and 172 s at
+       ff_hot on average, and up to 447 s, as the wall time of each run
+       with eight runs sharing eight cores, so a 25 us run still costs more
+       than 3 CPU minutes. Listed in signoff/pending as cpu_budget.
 
 2 Second review
 ===============
@@ -283,11 +292,14 @@ was done about them are listed in the table below.
      - CI used 241 CPU minutes, about what a 2-core machine gives in its
        120 minutes before extraction, model, flow and faults.
      - high
-     - The logic maps to three flops. The default truncation tolerance of
-       T1 adds 40 % to every whole-circuit run, and a shorter regulation
-       window was tried and undone (design note 4.7), so the budget is not
-       met.
-     - R8 above; open item cpu_budget.
+     - The logic maps to three flops (design note 3.8). The regulation
+       and powerdown benches hold VHV at 7.4 V while the chain fills and
+       take their figures from 3 us after enable, which halves their time
+       points and matches the drained runs within 1 mV and 1.6 % (design
+       note 4.9). A clock without breakpoints and looser vntol and abstol
+       were tried and rejected (design note 4.10). CI now takes 27.2
+       minutes on 8 cores and 170 CPU minutes.
+     - R8 above; open item cpu_budget for the 3-minute run.
    * - T5
      - At ss, -40 C and 1.98 V the pg pull-down of the discharge stage
        lifted the pg clamp to 5.24 V gate-source on XMP2.

@@ -32,8 +32,8 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from
-the clean-clone `make test` run of commit ce000a1 on 2026-12-21 (signoff
-1.6c). The pump chain is the netlist extracted from its layout. Every other
+the clean-clone `make test` runs of commits ce000a1 and ee06725 on
+2026-12-21 (signoff 1.6c), which gave the same figures. The pump chain is the netlist extracted from its layout. Every other
 block is simulated from its schematic with estimated wire loads, as the
 specification intends. The regulation rows under mismatch take the mean
 plus or minus 3 sigma of 5 fixed-seed samples at 0 and 20 uA. The
@@ -78,9 +78,12 @@ clock phases below ground, and stands in `signoff/pending` as out of reach
 after three attempts. The model, the logic bench and the flow are not
 built yet.
 
-The CI run took 37.5 minutes on 8 cores and 191 CPU minutes, against 30
-minutes and 180 CPU minutes, with other simulations running beside it for
-its first 25 minutes. It stands in `signoff/pending` as cpu_budget.
+A clean-clone `.ci/run` of commit ee06725, with an empty HOME and nothing
+else running, took 27.2 minutes on 8 cores and 170 CPU minutes, within
+the 30 minutes and 180 CPU minutes of the budget, and gave the same
+figures. A 13.6 us regulation run still takes 172 to 280 s on average
+with eight runs sharing the cores, so the budget of 3 CPU minutes for a
+25 us run stays open in `signoff/pending` as cpu_budget.
 
 ![Regulation at tt](doc/regulation_tt.png)
 
