@@ -33,9 +33,9 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 
 The table below gives the worst figure of each row at each corner, from
 the clean-clone `make test` runs of commits ce000a1 and ee06725 on
-2026-12-21 (signoff 1.6c), which gave the same figures. The pump chain is the netlist extracted from its layout. Every other
-block is simulated from its schematic with estimated wire loads, as the
-specification intends. The regulation rows under mismatch take the mean
+2026-12-21 (signoff 1.6c), which gave the same figures. The pump chain is
+the netlist extracted from its layout. Every other block is simulated from
+its schematic with estimated wire loads, as the specification intends. The regulation rows under mismatch take the mean
 plus or minus 3 sigma of 5 fixed-seed samples at 0 and 20 uA. The
 regulation bench holds VHV at 7.4 V for the first 2 us after enable and
 takes its figures from 3 to 13 us after enable (design note 4.9). The
@@ -75,8 +75,12 @@ does not do (design note 4.8). The six rows that the specification wants
 on the extracted pump are met on it at every corner. The project's own
 row on the 1.8 V devices is missed at ff_hot, where the chain pulls the
 clock phases below ground, and stands in `signoff/pending` as out of reach
-after three attempts. The model, the logic bench and the flow are not
-built yet.
+after three attempts. At the six crossings of `make crossings`
+(`doc/crossings.rst`), every row of the specification on the regulation
+and stress benches holds, the 1.8 V row misses at the three with a 1.98 V
+supply, and the divider lag misses its own limit at five of them (listed
+in `signoff/pending`). The model, the logic bench and the flow are not built
+yet.
 
 A clean-clone `.ci/run` of commit ee06725, with an empty HOME and nothing
 else running, took 27.2 minutes on 8 cores and 170 CPU minutes, within
