@@ -8,7 +8,7 @@ BUILD    := build
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic probes layout test pytest signoff regulation crossings clean
+.PHONY: all setup logic probes layout test pytest signoff regulation crossings skip-reference clean
 all: logic probes layout
 
 # ------------------------------------------------------------ set-up
@@ -62,6 +62,11 @@ crossings: all
 	    --samples 0 > $(BUILD)/crossings/blocks.log 2>&1; \
 	wait
 	grep -h "^[a-z_]* [a-z_]*:" $(BUILD)/crossings/*.log
+
+# Outside CI. The skip flops against a want edge between clock edges, with
+# a 0.01 ns step, as the reference for the flop events of design note 4.8.
+skip-reference: all
+	signoff sim benches/crossings.toml pump_ctrl_skip --corner tt,ff_hot --samples 0
 
 # ------------------------------------------------------------ stress probes
 probes: benches/stress_probes.inc

@@ -147,6 +147,7 @@ Two commands do all the set-up on a fresh machine.
 | `make regulation` | the main job: the typical regulation run at 20 uA, and `doc/regulation_tt.png` with VHV, ph1 and pump node A4 |
 | `make layout`     | `build/gds/pump_chain.gds` and its picture `doc/pump_chain.png`, from `layout/pump_chain.py` |
 | `make crossings`  | outside CI, the regulation, stress and block benches at the six crossings of `benches/crossings.toml`, with logs in `build/crossings` and the figures in `doc/crossings.rst` |
+| `make skip-reference` | outside CI, the skip flops of the logic with a 0.01 ns step at tt and ff_hot, the reference for their flop events |
 | `make test`       | rebuilds the generated netlists, runs the pytest cases and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
 `.ci/run` calls `make test`. While working on one bench at one corner, use
