@@ -794,9 +794,10 @@ showed them.
    ==========  ====  ===========  ==========  =======
 
    A regulation run averages 183 s at tt, 280 s at ss_cold and 172 s at
-   ff_hot. A second clean-clone run, of commit 5965f43 with the same
-   benches, took 1764 s and 11215 CPU-s (29.4 minutes and 187 CPU
-   minutes) and gave the same figures. The CPU time of identical work
-   varies by a tenth with how the runs share the cores' caches, so the
-   budget of 180 CPU minutes is met in one run and missed in the other,
-   and a 25 us run would still take several times 3 CPU minutes.
+   ff_hot. Two more clean-clone runs with the same benches, of commits
+   5965f43 and dadccca, took 1764 s and 11215 CPU-s (29.4 minutes and 187
+   CPU minutes) and 1629 s and 9298 CPU-s (27.2 minutes and 155 CPU
+   minutes), with the same figures. The CPU time of identical work varies
+   by a fifth with how the runs share the cores' caches, so the budget of
+   180 CPU minutes is met in two of the three runs, and a 25 us run would
+   still take several times 3 CPU minutes.

@@ -103,12 +103,12 @@ The findings of the first review are listed in the table below.
        the regulation and powerdown benches started from a held VHV
        (design note 4.9), and the run time of the whole CI measured and
        recorded.
-     - Not met reliably. Clean-clone .ci/runs of commits ee06725 and
-       5965f43 (empty HOME, CI=true, 8 cores, nothing else running) took
-       1633 and 1764 s wall and 10205 and 11215 CPU-s (user and system
-       time of all their processes), that is 27.2 and 29.4 minutes and 170
-       and 187 CPU minutes against 30 and 180, for the same benches and
-       figures (design note 4.11). A 13.6 us regulation run took 183 s at
+     - Not met reliably. Clean-clone .ci/runs of commits ee06725, 5965f43
+       and dadccca (empty HOME, CI=true, 8 cores, nothing else running)
+       took 1633, 1764 and 1629 s wall and 10205, 11215 and 9298 CPU-s
+       (user and system time of all their processes), that is 27.2, 29.4
+       and 27.2 minutes and 170, 187 and 155 CPU minutes against 30 and
+       180, for the same benches and figures (design note 4.11). A 13.6 us regulation run took 183 s at
        tt, 280 s at ss_cold and 172 s at ff_hot on average, and up to
        447 s, as the wall time of each run with eight runs sharing eight
        cores, so a 25 us run still costs more than 3 CPU minutes. Listed
@@ -300,7 +300,7 @@ was done about them are listed in the table below.
        points and matches the drained runs within 1 mV and 1.6 % (design
        note 4.9). A clock without breakpoints and looser vntol and abstol
        were tried and rejected (design note 4.10). CI now takes 27 to 29
-       minutes on 8 cores and 170 to 187 CPU minutes.
+       minutes on 8 cores and 155 to 187 CPU minutes.
      - R8 above; open item cpu_budget for the 3-minute run.
    * - T5
      - At ss, -40 C and 1.98 V the pg pull-down of the discharge stage

@@ -82,12 +82,13 @@ supply, and the divider lag misses its own limit at five of them (listed
 in `signoff/pending`). The model, the logic bench and the flow are not built
 yet.
 
-Two clean-clone `.ci/run`s, of commits ee06725 and 5965f43, with an empty
-HOME and nothing else running, took 27.2 and 29.4 minutes on 8 cores and
-170 and 187 CPU minutes for the same benches and figures, against 30
-minutes and 180 CPU minutes. The CPU time of the same work varies by a
-tenth with how the runs share the cores' caches, so the budget is met in
-one run and missed in the other. A 13.6 us regulation run still takes 172
+Three clean-clone `.ci/run`s, of commits ee06725, 5965f43 and dadccca, with
+an empty HOME and nothing else running, took 27.2, 29.4 and 27.2 minutes
+on 8 cores and 170, 187 and 155 CPU minutes for the same benches and
+figures, against 30 minutes and 180 CPU minutes. The CPU time of the same
+work varies by a fifth with how the runs share the cores' caches, so the
+budget is met in two of the three runs. At about 160 CPU minutes, a
+2-core machine would need about 80 minutes of its 120. A 13.6 us regulation run still takes 172
 to 280 s on average with eight runs sharing the cores, against 3 CPU
 minutes for a 25 us run. Both stand open in `signoff/pending` as
 cpu_budget.
