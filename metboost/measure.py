@@ -104,6 +104,40 @@ def crossing(t, x, level, rising, after=None):
     return float(t0 + (level - x0) * (t1 - t0) / (x1 - x0))
 
 
+def falling_crossings(t, x, level, start, stop):
+    """Every time in [start, stop] at which x falls through level."""
+    t, x = _checked(t, x)
+    tw, xw = _window(t, x, start, stop)
+    above = xw > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    x0, x1 = xw[index], xw[index + 1]
+    t0, t1 = tw[index], tw[index + 1]
+    return t0 + (x0 - level) * (t1 - t0) / (x0 - x1)
+
+
+def cycle_mean(t, x, reference, start, stop, least_cycles=3):
+    """Mean of x over whole cycles of reference inside [start, stop].
+
+    The cycles run from the first to the last fall of reference through
+    its own mean, so a skip-mode supply current is taken with the output
+    at the same level at both ends and no charge left on the load.
+    """
+    t, x, reference = _checked(t, x, reference)
+    level = time_mean(t, reference, start, stop)
+    falls = falling_crossings(t, reference, level, start, stop)
+    if falls.size < least_cycles + 1:
+        raise MeasureError(f"{max(falls.size - 1, 0)} whole cycles in the "
+                           f"window, at least {least_cycles} needed")
+    return time_mean(t, x, falls[0], falls[-1]), falls[-1] - falls[0]
+
+
+def positive_charge(t, current, start, stop):
+    """Charge of the positive part of a current over [start, stop]."""
+    t, current = _checked(t, current)
+    tw, iw = _window(t, current, start, stop)
+    return float(np.trapezoid(np.clip(iw, 0.0, None), tw))
+
+
 # ------------------------------------------------------------ bench figures
 
 def regulation_error_pct(vhv_max, vhv_min, target=7.5):

@@ -11,6 +11,7 @@ the bench's own folder. Any error line of ngspice, a missing log or a
 figure that was never printed stops the bench.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -24,7 +25,7 @@ _ERROR = re.compile(
     r"|interrupted due to error|Timestep too small|no such command"
     r"|is not a valid .* line, ignored|^Undefined parameter"
     r"|Unable to open input file|^Too (few|many) parameters for subcircuit")
-_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 class Corner:
@@ -98,16 +99,27 @@ def run(corner, name, body, params=None, minutes=20):
 
 
 def values(text, names):
-    """The figures printed as `name = number` in a log, all of them."""
+    """The figures printed as `name = number` in a log, all of them.
+
+    A figure's first line decides: a word after its `=` that is no number
+    is an error, and so is a figure that never appears.
+    """
     found = {}
+    wanted = {name.lower(): name for name in names}
     for line in text.splitlines():
         match = _VALUE.match(line)
-        if match:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError as error:
-                raise MeasureError(f"unparsed value line: {line.strip()}") \
-                    from error
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        key = match.group(1).lower()
+        if key in found:
+            continue
+        try:
+            found[key] = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"unparsed value line: {line.strip()}") \
+                from error
+        if not math.isfinite(found[key]):
+            raise MeasureError(f"{match.group(1)} is not finite")
     missing = [name for name in names if name.lower() not in found]
     if missing:
         raise MeasureError(f"the log prints no {', '.join(missing)}")

@@ -1,0 +1,394 @@
+# ----------------------------------------------------------------------
+# metboost/model_bench.py
+# Stage benches, model figures and transistor agreement
+# ----------------------------------------------------------------------
+"""Command benches of the pump model, run by signoff at each corner.
+
+    python3 -m metboost.model_bench stage       model figures from the stage benches
+    python3 -m metboost.model_bench agreement   the same, and the whole circuit at 20 uA
+
+The stage deck runs the schematic stages, whose netlists carry no wiring,
+so the strays of each pump node and phase net are read from the
+extracted pump_chain in $SIGNOFF_NETLIST, and the top cell's wire
+estimates from spice/metboost.spice.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from metboost import measure, model, spice
+from metboost.benchdata import read_table
+from metboost.measure import MeasureError
+
+STAGE_DECK = Path("benches/model/stage.sp")
+REGULATION_DECK = Path("benches/model/regulation.sp")
+TOP_CELL = Path("spice/metboost.spice")
+
+# Fixture levels of the stage deck
+BASE_V = 4.0
+ONE_STAGE_K = (0.2, 0.5)
+TWO_STAGE_K = (0.55, 1.2)
+STATIC_VHV = 7.0
+OVER_VHV = 7.9
+PUMP_SLOPE = 1.0 / 20e-9
+NODE_SLOPE = 0.2 / 20e-9
+WINDOW = (0.6e-6, 1.0e-6)
+
+# Phase loads of the generator in the stage deck: eight pump units of
+# 1.74 pF on each pump phase, and nine boost stacks on each boost phase,
+# each taking about 33 fF of charge a volt in operation.
+LOAD_PUMP_F = 8 * 1.74e-12
+LOAD_BOOST_F = 9 * 33e-15
+
+# Stages 1 to 4 take single MIM units, 5 to 8 series pairs.
+SINGLE_STAGES = 4
+PHASES = ("ph1", "ph2", "ph3", "ph4")
+FIXED_NETS = ("vss", "vdd", "vhv")
+LOAD_OHM = 375e3
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+# ------------------------------------------------------------ netlist capacitors
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)\w*",
+                         word.lower())
+    if not match:
+        raise MeasureError(f"{word} is no SPICE number")
+    return float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
+
+
+def subckt_capacitors(path, cell):
+    """Two-terminal capacitors of one subcircuit, as (a, b, farads)."""
+    inside, caps, seen = False, [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, seen = True, True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if inside and head.startswith("c") and len(words) >= 4:
+            caps.append((words[1], words[2], spice_number(words[3])))
+    if not seen:
+        raise MeasureError(f"{path} defines no {cell}")
+    return caps
+
+
+def own_phase(chain, stage):
+    odd = stage % 2 == 1
+    if chain == "a":
+        return "ph1" if odd else "ph2"
+    return "ph2" if odd else "ph1"
+
+
+def chain_strays(netlist):
+    """Extracted capacitance of every pump node, pair middle and phase net.
+
+    For each chain and stage the result holds the capacitance from the node
+    to its own pump phase (single units) or to its pair's middle node, from
+    that middle node to the phase, from the middle node to anything else,
+    and from the node to anything else. The first two add to the MIM units
+    they run beside, and the last two are strays.
+    """
+    caps = subckt_capacitors(netlist, "pump_chain")
+    shape = (2, model.STAGES)
+    found = {key: np.zeros(shape) for key in
+             ("node_phase", "node_middle", "middle_phase", "middle_stray",
+              "node_stray")}
+    phase = dict.fromkeys(PHASES, 0.0)
+    for a, b, value in caps:
+        for node, other in ((a, b), (b, a)):
+            if node in phase and (other in FIXED_NETS or other in phase):
+                phase[node] += value
+            match = re.fullmatch(r"(x?)([ab])(\d)(_pmid)?", node)
+            if not match or bool(match.group(1)) != bool(match.group(4)):
+                continue
+            chain = "ab".index(match.group(2))
+            stage = int(match.group(3))
+            pump = own_phase(match.group(2), stage)
+            middle = f"x{match.group(2)}{stage}_pmid"
+            index = (chain, stage - 1)
+            if match.group(4):
+                key = "middle_phase" if other == pump else \
+                    "node_middle" if other == node[1:3] else "middle_stray"
+                if key != "node_middle":
+                    found[key][index] += value
+            elif other == pump:
+                found["node_phase"][index] += value
+            elif other == middle:
+                found["node_middle"][index] += value
+            else:
+                found["node_stray"][index] += value
+    found["phase"] = phase
+    found["count"] = len(caps)
+    return found
+
+
+def top_wire_estimates(path=TOP_CELL):
+    """The top cell's estimated wire loads on the phase nets."""
+    phase = dict.fromkeys(PHASES, 0.0)
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("cw_") \
+                and words[1] in phase:
+            phase[words[1]] += spice_number(words[3])
+    return phase
+
+
+# ------------------------------------------------------------ stage deck
+STAGE_FIGURES = ("i_cs_single", "i_cs_pair", "i_node_single", "i_node_pair",
+                 "i_one_a", "i_one_b", "i_two_a", "i_two_b",
+                 "i_vhv_static", "i_comparator_high", "i_comparator_low",
+                 "i_discharge", "want_high", "want_low")
+
+
+def stage_params(corner, strays, wires):
+    params = {"vbase": BASE_V, "vhv_static": STATIC_VHV, "vhv_over": OVER_VHV,
+              "cload_pump": LOAD_PUMP_F, "cload_boost": LOAD_BOOST_F,
+              "k1_a": ONE_STAGE_K[0], "k1_b": ONE_STAGE_K[1],
+              "k2_a": TWO_STAGE_K[0], "k2_b": TWO_STAGE_K[1]}
+    for name in PHASES:
+        params[f"c{name}_ext"] = strays["phase"][name] + wires[name]
+    return params
+
+
+def read_stage(folder, log_text, vdd, params):
+    """Single-stage figures from the stage deck's log and waveforms."""
+    raw = spice.values(log_text, STAGE_FIGURES)
+    if raw["want_high"] < 0.9 * vdd or raw["want_low"] > 0.1 * vdd:
+        raise MeasureError("the comparator fixture does not switch with VHV")
+    cols = read_table(Path(folder) / "stage.txt",
+                      ["time", "v(ld1)", "v(ld2)", "v(ld3)", "v(ld4)",
+                       "i(vdrv)", "i(vbst)", "i(vbso)"])
+    t = cols["time"]
+    start, stop = WINDOW
+    cycles = (stop - start) * model.CLOCK_HZ
+
+    figures = {}
+    figures["cs_single_f"] = abs(raw["i_cs_single"]) / PUMP_SLOPE
+    figures["cs_pair_f"] = abs(raw["i_cs_pair"]) / PUMP_SLOPE
+    figures["cj_single_f"] = abs(raw["i_node_single"]) / NODE_SLOPE \
+        - figures["cs_single_f"]
+    figures["cj_pair_f"] = abs(raw["i_node_pair"]) / NODE_SLOPE \
+        - figures["cs_pair_f"]
+
+    # One stage and output, then two stages and output, each held at two
+    # levels. The lower level draws the larger current.
+    def line(k, current_a, current_b):
+        v_a, v_b = BASE_V + k[0] * vdd, BASE_V + k[1] * vdd
+        if not current_a > current_b > 0:
+            raise MeasureError("the stage fixture currents do not fall "
+                               "with the held level")
+        resistance = (v_b - v_a) / (current_a - current_b)
+        return resistance, v_a + current_a * resistance - BASE_V
+
+    r_one, g_one = line(ONE_STAGE_K, raw["i_one_a"], raw["i_one_b"])
+    r_two, g_two = line(TWO_STAGE_K, raw["i_two_a"], raw["i_two_b"])
+    # Each stage adds charge sharing through Cs and its strays, 1 / (f C),
+    # and whatever its transfer device leaves unsettled, Ron / D.
+    c_fix = figures["cs_pair_f"] + figures["cj_pair_f"]
+    alpha_fix = figures["cs_pair_f"] / c_fix
+    figures["r_stage_ohm"] = r_two - r_one
+    figures["ron_stage_ohm"] = figures["r_stage_ohm"] \
+        - 1 / (model.CLOCK_HZ * c_fix)
+    figures["ron_out_ohm"] = r_one - figures["r_stage_ohm"]
+    figures["stage_gain_v"] = g_two - g_one
+    figures["vt_stage_v"] = vdd * alpha_fix - figures["stage_gain_v"]
+    figures["vt_out_v"] = figures["stage_gain_v"] - g_one
+
+    # Transfer duty, the share of time the boost phase is high
+    boost_high = (cols["v(ld4)"] > 0.5 * vdd).astype(float)
+    figures["transfer_duty"] = measure.time_mean(t, boost_high, start, stop)
+
+    # Charge a cycle from the supply of logic and drivers, less its loads
+    supply = abs(measure.time_mean(t, cols["i(vdrv)"], start, stop)) \
+        / model.CLOCK_HZ
+    loads = 0.0
+    for k, capacitance in enumerate(_phase_loads(params), start=1):
+        high, low = measure.extremes(t, cols[f"v(ld{k})"], start, stop)
+        loads += capacitance * (high - low)
+    figures["q_driver_c"] = supply - loads
+    figures["q_boost_stage_c"] = measure.positive_charge(
+        t, cols["i(vbst)"], start, stop) / cycles
+    figures["q_boost_out_c"] = measure.positive_charge(
+        t, cols["i(vbso)"], start, stop) / cycles
+
+    figures["i_vhv_static_a"] = abs(raw["i_vhv_static"]) \
+        * model.TARGET_V / STATIC_VHV
+    figures["i_comparator_high_a"] = abs(raw["i_comparator_high"])
+    figures["i_comparator_low_a"] = abs(raw["i_comparator_low"])
+    figures["i_discharge_a"] = abs(raw["i_discharge"])
+    for name, value in figures.items():
+        measure.finite(value, name)
+    for name in ("cs_single_f", "cs_pair_f", "q_driver_c"):
+        if figures[name] <= 0:
+            raise MeasureError(f"{name} is not positive")
+    return figures
+
+
+def _phase_loads(params):
+    return [params["cload_pump"] + params["cph1_ext"],
+            params["cload_pump"] + params["cph2_ext"],
+            params["cload_boost"] + params["cph3_ext"],
+            params["cload_boost"] + params["cph4_ext"]]
+
+
+# ------------------------------------------------------------ model
+def build_pump(stage, strays, wires, vdd, process):
+    """Both chains from the stage figures and the extracted strays."""
+    single = np.arange(model.STAGES) < SINGLE_STAGES
+
+    # Single units take the node-to-phase coupling in parallel. A pair is
+    # a T of its two units, each twice the pair, with the extracted
+    # coupling beside each unit and the middle node's stray in the foot.
+    unit = 2 * stage["cs_pair_f"]
+    top = unit + strays["node_middle"]
+    bottom = unit + strays["middle_phase"]
+    foot = strays["middle_stray"]
+    total = top + bottom + foot
+    pair_cs = top * bottom / total
+    pair_stray = top * foot / total
+    single_cs = stage["cs_single_f"] + strays["node_phase"]
+    cs_chain = np.where(single, single_cs, pair_cs)
+    junction = np.where(single, stage["cj_single_f"], stage["cj_pair_f"])
+    cb_chain = np.clip(junction, 0, None) + strays["node_stray"] \
+        + np.where(single, 0.0, pair_stray)
+    cs = cs_chain.sum(axis=0)
+    cb = cb_chain.sum(axis=0)
+
+    pump = model.Pump(vdd=vdd, cs=cs, cb=cb,
+                      ron_stage=stage["ron_stage_ohm"] / 2,
+                      ron_out=stage["ron_out_ohm"] / 2,
+                      vt_stage=stage["vt_stage_v"],
+                      vt_out=stage["vt_out_v"],
+                      i_static_vdd=stage["i_discharge_a"],
+                      i_comparator_on=stage["i_comparator_high_a"],
+                      i_comparator_off=stage["i_comparator_low_a"],
+                      i_static_vhv=stage["i_vhv_static_a"],
+                      delay=model.comparator_delay(process))
+
+    # Charge a running cycle costs beyond the pumped charge
+    node_charge = float(np.sum(cb * vdd * pump.alpha()))
+    middle_swing = vdd * bottom / total
+    middle_charge = float(np.sum(np.where(single, 0.0, foot * middle_swing)))
+    phase_charge = sum(strays["phase"][p] + wires[p] for p in PHASES) * vdd
+    boost_charge = 2 * (model.STAGES * stage["q_boost_stage_c"]
+                        + stage["q_boost_out_c"])
+    pump.q_cycle = (stage["q_driver_c"] + node_charge + phase_charge
+                    + middle_charge + boost_charge)
+    parts = {"q_nodes_pc": node_charge, "q_phases_pc": phase_charge,
+             "q_middles_pc": middle_charge, "q_boost_pc": boost_charge,
+             "q_driver_pc": stage["q_driver_c"]}
+    return pump, {k: v * 1e12 for k, v in parts.items()}
+
+
+def model_figures(pump):
+    load = model.LOAD_A
+    high, low = pump.window_v(load)
+    return {
+        "vopen_31ua_v": pump.open_loop_v(model.HEADROOM_LOAD_A),
+        "headroom_31ua_v": pump.headroom_v(),
+        "drive_72_ua": pump.drive_a(model.SPEC_LOW_V) * 1e6,
+        "skip_duty": pump.duty(load),
+        "idd_model_ua": pump.supply_current(load) * 1e6,
+        "efficiency_model_pct": pump.efficiency_pct(load),
+        "packet_mv": pump.packet_v() * 1e3,
+        "ripple_model_mv": pump.ripple_v(load, noise=False) * 1e3,
+        "vhv_max_model_v": high,
+        "vhv_min_model_v": low,
+    }
+
+
+def stage_run(corner):
+    strays = chain_strays(corner.netlist)
+    if strays["count"] == 0:
+        raise MeasureError("pump_chain carries no extracted capacitors")
+    wires = top_wire_estimates()
+    params = stage_params(corner, strays, wires)
+    log = spice.run(corner, "stage", STAGE_DECK.read_text(), params)
+    stage = read_stage(corner.folder, log, corner.vdd, params)
+    process = corner_process()
+    pump, parts = build_pump(stage, strays, wires, corner.vdd, process)
+    return stage, pump, parts
+
+
+def corner_process():
+    import os
+    try:
+        return os.environ["SIGNOFF_PROCESS"]
+    except KeyError as error:
+        raise MeasureError("SIGNOFF_PROCESS is not set") from error
+
+
+# ------------------------------------------------------------ transistors
+def transistor_idd(corner):
+    """Supply current of the whole circuit at 20 uA over whole skip cycles."""
+    spice.run(corner, "regulation", REGULATION_DECK.read_text(),
+              {"rload": LOAD_OHM}, minutes=25)
+    cols = read_table(corner.folder / "regulation.txt",
+                      ["time", "v(vhv)", "v(vdd)", "v(en)", "i(vidd)",
+                       "i(viload)"])
+    t = cols["time"]
+    t_en = measure.crossing(t, cols["v(en)"], 0.5 * corner.vdd, rising=True)
+    start, stop = t_en + 3e-6, t_en + 6e-6
+    idd, span = measure.cycle_mean(t, cols["i(vidd)"], cols["v(vhv)"],
+                                   start, stop)
+    iload = measure.time_mean(t, cols["i(viload)"], start, stop)
+    return {"idd_transistor_ua": idd * 1e6, "iload_ua": iload * 1e6,
+            "idd_span_us": span * 1e6}
+
+
+# ------------------------------------------------------------ command line
+def report(figures):
+    for name, value in figures.items():
+        measure.finite(value, name)
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("stage", "agreement"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        corner = spice.Corner()
+        stage, pump, parts = stage_run(corner)
+        figures = {
+            "cs_stage_pf": float(np.mean(pump.cs)) * 1e12,
+            "cb_stage_ff": float(np.mean(pump.cb)) * 1e15,
+            "ron_stage_kohm": stage["ron_stage_ohm"] * 1e-3,
+            "ron_out_kohm": stage["ron_out_ohm"] * 1e-3,
+            "vt_stage_v": stage["vt_stage_v"],
+            "vt_out_v": stage["vt_out_v"],
+            "transfer_duty": stage["transfer_duty"],
+            **parts,
+            "i_comparator_on_ua": stage["i_comparator_high_a"] * 1e6,
+            "i_comparator_off_ua": stage["i_comparator_low_a"] * 1e6,
+            "i_discharge_ua": stage["i_discharge_a"] * 1e6,
+            "i_static_vhv_ua": stage["i_vhv_static_a"] * 1e6,
+            **model_figures(pump),
+        }
+        if argv[1] == "agreement":
+            measured = transistor_idd(corner)
+            figures.update(measured)
+            idd_model = model.Pump.supply_current(pump, model.LOAD_A)
+            figures["idd_error_pct"] = abs(
+                idd_model * 1e6 - measured["idd_transistor_ua"]) \
+                / measured["idd_transistor_ua"] * 100
+        model.finite(figures)
+    except (MeasureError, model.ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
