@@ -8,7 +8,7 @@ BUILD    := build
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic probes layout test pytest signoff regulation crossings skip-reference clean
+.PHONY: all setup logic logic-bench probes layout test pytest signoff regulation crossings skip-reference clean
 all: logic probes layout
 
 # ------------------------------------------------------------ set-up
@@ -94,6 +94,11 @@ CTRL_NETLIST  := $(CTRL_BUILD)/pump_ctrl.v
 CTRL_CDL      := $(CTRL_BUILD)/pump_ctrl.cdl
 
 logic: spice/pump_ctrl.spice
+
+# The model testbench and the reset test on the RTL and the gate netlist.
+# It fails on any mismatch or unknown output.
+logic-bench: logic
+	$(PYTHON) -m metboost.logic --check
 
 # abc hangs when TMPDIR is a long path, so Yosys gets /tmp.
 $(CTRL_NETLIST): rtl/pump_ctrl.sv scripts/synth_pump_ctrl.tcl
