@@ -430,6 +430,24 @@ showed them.
    In the stress bench the largest voltage across a discharge device is
    now 1.85, 1.74 and 2.01 V at tt, ss_cold and ff_hot.
 
+3.10 Unknown outputs in the RTL reset test
+   The first reset test set every input by a declaration initializer, and
+   the RTL run read 249 of its 840 output samples as unknown (pclk and
+   ready in every case), while the gate netlist read none. The RTL clears
+   its flops on the falling edge of run, and with the inputs at their
+   levels before any process had started, run never fell in simulation.
+   The reset of the kit's cells is level-sensitive, so the gate netlist
+   was cleared, as the silicon is. Both testbenches now drive their inputs
+   by nonblocking assignments at time 0, so run falls after the RTL's flop
+   processes wait on it, and the RTL and gate runs read 0 unknown outputs
+   (logic reset test).
+
+   With en high and dis low from time 0 nothing clears the flops. In a
+   fourth reset case, pclk stayed unknown in all 70 samples in the RTL and
+   in the gate netlist, and ready was unknown in the gate netlist until the
+   first fall of want. The part must therefore see en low or dis high
+   once after VDD is up. This is not changed here.
+
 4 Whole-circuit simulation
 ==========================
 
