@@ -10,8 +10,8 @@ module pump_ctrl_tb;
     // ------------------------------------------------------------ timing
     // Every half period of the 20 MHz clock is one slot around its edge.
     // The outputs are checked 10 ns after the edge and 3 ns before the next
-    // one, and no input moves within 0.5 ns of a check, so the 1 ns flops of
-    // the gate-level run have settled.
+    // one. No input moves in the 1.5 ns before a check, so the flops of the
+    // gate-level run, 1 ns from clock or reset to Q, have settled.
     localparam realtime HALF_PERIOD = 25.0;
     localparam realtime FIRST_EDGE  = 20.0;
     localparam realtime CHECK_AFTER = 10.0;
