@@ -340,6 +340,52 @@ showed them.
    ringing of want and dech at a decision while regulating, and the same
    sequence under Gear reads 2.06 V.
 
+2.12 Poly resistors silent in .noise
+   A single res_xhigh_po_0p35 of 1.2 MOhm gave 1.93 nV/sqrt(Hz) in .noise
+   at tt, against 141 nV/sqrt(Hz) for 4kTR. The kit writes the body as a
+   resistor whose value depends on its own voltage, which ngspice turns
+   into a noiseless behavioural source, so only the two head resistors of
+   about 110 Ohm each are heard. The noise deck (benches/model/noise.sp)
+   adds 4kT/R across each divider section and each preamplifier load,
+   with R taken from the operating point, and ``metboost.noise`` fails
+   unless the tap density is within 10 % of 4kTR of the two sides of the
+   string in parallel. It reads 1.003, 1.002 and 1.010 of it at tt,
+   ss_cold and ff_hot. The top switch of the divider, a pfet_g5v0d10v5,
+   gives positive and finite thermal noise when fully on.
+
+   The deck holds VHV at 7.5 V with the discharge stage running and the
+   comparator railed with want low. The hysteresis switches are then
+   static and the positive feedback carries no small signal, so the
+   preamplifier and gain stage are linear and open loop. Integrated to
+   10 GHz, the divider's own noise at the tap read 543 uV at VHV at tt,
+   against 509 uV up to the front end's bandwidth, because the wideband
+   noise of the top switch reaches the tap through the compensation
+   capacitors. The whole tap read 590 uV, with the input pair's noise
+   coupled back through its gate. Every figure is therefore limited to
+   the front end's own equivalent noise bandwidth,
+   taken from its gain from VHV to the gain-stage output. The comparator's
+   share is its noise at that output over 1 Hz to 10 GHz divided by the
+   DC gain, and the divider's is its tap noise up to the same bandwidth
+   times the divider gain. The reference share comes from the 10 kOhm and
+   1 pF that stand for the reference in the benches.
+
+   The table below gives the estimate, rms at VHV, from the noise bench
+   at each corner.
+
+   =============================  ========  ========  ========
+   Figure                         tt        ss_cold   ff_hot
+   =============================  ========  ========  ========
+   Divider                        509 uV    472 uV    546 uV
+   Comparator                     1079 uV   920 uV    1418 uV
+   Reference, 10 kOhm and 1 pF    262 uV    236 uV    297 uV
+   Root sum of squares            1221 uV   1060 uV   1549 uV
+   Noise bandwidth                28.1 MHz  32.9 MHz  30.1 MHz
+   =============================  ========  ========  ========
+
+   The thermal noise of the input pair is most of the comparator's share.
+   Its flicker noise from 1 Hz adds about a tenth in power at tt. The
+   kit models no flicker noise in the poly resistors.
+
 3 Discharge stage and logic
 ===========================
 
