@@ -61,9 +61,9 @@ BNRB    vdd    xcmp.pb   i = v(nrb)*sqrt(abs(i(VMRB))/(abs(v(vdd,xcmp.pb))+1e-12
 * ------------------------------------------------------------ operating point
 * The discharge latch and the comparator are both bistable, so the
 * operating point is steered to the running state with the pump idle:
-* gdiv clamped low, pg at VHV, want low. At 7.5 V the tap sits between the
-* thresholds, the output stage is railed and the hysteresis switches are
-* static, so the positive feedback carries no small signal and the
+* gdiv clamped low, pg at VHV, want low. At 7.5 V the tap is above the
+* lower threshold, the output stage is railed and the hysteresis switches
+* are static, so the positive feedback carries no small signal and the
 * preamplifier and gain stage are linear and open loop. The script checks
 * this state from the printed levels.
 .nodeset v(xdis.pg)={vhv_level} v(gdiv)={vhv_level-3}
@@ -91,7 +91,8 @@ echo "op_string_mohm = $&op_string_mohm"
 * Front end. The gain stage output is the last linear node before the
 * decision. Its noise is integrated far past the front end's poles and
 * divided by the DC gain from VHV, which is the input-referred noise over
-* the front end's own equivalent noise bandwidth.
+* the front end's own equivalent noise bandwidth. The script reads the
+* device totals that follow each `noise run` line.
 noise v(xcmp.outa,xcmp.outb) VHV dec 20 1 10g 1
 setplot noise1
 let front_gain = onoise_spectrum[0]/inoise_spectrum[0]
