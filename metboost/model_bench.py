@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from metboost import measure, model, spice
+from metboost import measure, model, noise, spice
 from metboost.benchdata import read_table
 from metboost.measure import MeasureError
 
@@ -302,8 +302,10 @@ def model_figures(pump):
         "efficiency_model_pct": pump.efficiency_pct(load),
         "packet_mv": pump.packet_v() * 1e3,
         "ripple_model_mv": pump.ripple_v(load, noise=False) * 1e3,
-        "vhv_max_model_v": high,
-        "vhv_min_model_v": low,
+        "noise_vhv_uv": pump.noise_vhv * 1e6,
+        "ripple_noise_estimate_mv": pump.ripple_v(load) * 1e3,
+        "vhv_max_noise_estimate_v": high,
+        "vhv_min_noise_estimate_v": low,
     }
 
 
@@ -317,6 +319,7 @@ def stage_run(corner):
     stage = read_stage(corner.folder, log, corner.vdd, params)
     process = corner_process()
     pump, parts = build_pump(stage, strays, wires, corner.vdd, process)
+    pump.noise_vhv = noise.figures(corner)["noise_total_vhv_uv"] * 1e-6
     return stage, pump, parts
 
 
@@ -338,7 +341,7 @@ def transistor_idd(corner):
                        "i(viload)"])
     t = cols["time"]
     t_en = measure.crossing(t, cols["v(en)"], 0.5 * corner.vdd, rising=True)
-    start, stop = t_en + 3e-6, t_en + 6e-6
+    start, stop = t_en + 2.5e-6, t_en + 5e-6
     idd, span = measure.cycle_mean(t, cols["i(vidd)"], cols["v(vhv)"],
                                    start, stop)
     iload = measure.time_mean(t, cols["i(viload)"], start, stop)

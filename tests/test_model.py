@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------
+# tests/test_model.py
+# Known answers of the pump model and its stage-bench reader
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from metboost import measure, model, model_bench
+from metboost.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ------------------------------------------------------------ pump equation
+def test_ideal_pump_is_the_textbook_dickson():
+    pump = model.ideal_pump(vdd=1.8, cs=3.5e-12)
+    for current in (0.0, 10e-6, 31e-6):
+        expected = 9 * 1.8 - 8 * current / (20e6 * 3.5e-12)
+        assert pump.open_loop_v(current) == pytest.approx(expected, rel=1e-12)
+        assert model.ideal_output_v(1.8, current, 3.5e-12) == \
+            pytest.approx(expected, rel=1e-12)
+
+
+def test_doubling_the_clock_halves_the_load_term():
+    slow = model.ideal_pump(vdd=1.8, cs=3.5e-12, frequency=20e6)
+    fast = model.ideal_pump(vdd=1.8, cs=3.5e-12, frequency=40e6)
+    current = 30e-6
+    slow_drop = slow.open_circuit_v() - slow.open_loop_v(current)
+    fast_drop = fast.open_circuit_v() - fast.open_loop_v(current)
+    assert fast_drop == pytest.approx(slow_drop / 2, rel=1e-12)
+    assert slow_drop == pytest.approx(8 * current / (20e6 * 3.5e-12))
+
+
+def test_strays_lower_gain_and_resistance_together():
+    pump = model.Pump(vdd=1.8, cs=np.full(8, 3.5e-12), cb=np.full(8, 0.5e-12))
+    alpha = 3.5 / 4.0
+    assert pump.open_circuit_v() == pytest.approx(1.8 + 8 * 1.8 * alpha)
+    assert pump.resistance() == pytest.approx(8 / (20e6 * 4.0e-12))
+
+
+def test_thresholds_subtract_once_a_stage_and_once_at_the_output():
+    pump = model.Pump(vdd=1.8, cs=np.full(8, 3.5e-12), cb=np.zeros(8),
+                      vt_stage=0.05, vt_out=0.3)
+    assert pump.open_circuit_v() == pytest.approx(9 * 1.8 - 8 * 0.05 - 0.3)
+
+
+# ------------------------------------------------------------ skip mode
+def test_duty_is_the_share_of_the_drive():
+    pump = model.ideal_pump(vdd=1.8, cs=3.5e-12)
+    drive = pump.drive_a(7.5)
+    assert pump.duty(drive / 4) == pytest.approx(0.25)
+    assert pump.duty(drive / 2) == pytest.approx(0.5)
+
+
+def test_duty_saturates_at_one_past_the_drive():
+    pump = model.ideal_pump(vdd=1.8, cs=3.5e-12)
+    drive = pump.drive_a(7.5)
+    assert pump.duty(drive * 1.5) == 1.0
+    assert pump.duty(drive * 10) == 1.0
+    weak = model.ideal_pump(vdd=0.5, cs=3.5e-12)
+    assert weak.drive_a(7.5) == 0.0
+    assert weak.duty(1e-6) == 1.0
+
+
+def test_supply_current_counts_pumped_charge_and_running_cycles():
+    pump = model.Pump(vdd=1.8, cs=np.full(8, 3.5e-12), cb=np.zeros(8),
+                      q_cycle=10e-12, i_static_vdd=2e-6,
+                      i_comparator_on=8e-6, i_comparator_off=12e-6,
+                      i_static_vhv=1e-6)
+    load = 20e-6
+    duty = pump.duty(load)
+    expected = 9 * 21e-6 + duty * 20e6 * 10e-12 + duty * 8e-6 \
+        + (1 - duty) * 12e-6 + 2e-6
+    assert pump.supply_current(load) == pytest.approx(expected)
+    assert pump.efficiency_pct(load) == pytest.approx(
+        100 * 7.5 * load / (1.8 * expected))
+
+
+def test_ripple_adds_band_packet_droop_and_six_sigma_noise():
+    pump = model.Pump(vdd=1.8, cs=np.full(8, 3.5e-12), cb=np.zeros(8),
+                      delay=30e-9, noise_vhv=1e-3)
+    band = 2.5e-3 * 6.25
+    packet = pump.drive_a(7.5) / 40e6 / model.OUTPUT_CAP_F
+    droop = 20e-6 / model.OUTPUT_CAP_F * 55e-9
+    assert pump.ripple_v(20e-6, noise=False) == pytest.approx(
+        band + packet + droop)
+    assert pump.ripple_v(20e-6) == pytest.approx(band + packet + droop + 6e-3)
+
+
+def test_an_unphysical_pump_is_refused():
+    with pytest.raises(model.ModelError):
+        model.Pump(vdd=1.8, cs=np.full(8, -1e-12), cb=np.zeros(8))
+    with pytest.raises(model.ModelError):
+        model.Pump(vdd=1.8, cs=np.full(8, 3.5e-12), cb=np.zeros(8),
+                   ron_stage=-1e6)
+    with pytest.raises(model.ModelError):
+        model.comparator_delay("nokit")
+
+
+# ------------------------------------------------------------ measurements
+def test_cycle_mean_takes_whole_cycles_only():
+    t = np.linspace(0, 10e-6, 20001)
+    period = 1e-6
+    reference = np.sin(2 * np.pi * t / period)
+    current = 2.0 + np.sin(2 * np.pi * t / period)
+    mean, span = measure.cycle_mean(t, current, reference, 0.3e-6, 9.9e-6)
+    assert span == pytest.approx(9e-6, rel=1e-3)
+    assert mean == pytest.approx(2.0, abs=1e-4)
+    with pytest.raises(MeasureError):
+        measure.cycle_mean(t, current, reference, 0.3e-6, 2.2e-6)
+
+
+def test_positive_charge_counts_one_sign():
+    t = np.linspace(0, 1.0, 1001)
+    current = np.where(t < 0.5, 2.0, -3.0)
+    assert measure.positive_charge(t, current, 0, 1.0) == \
+        pytest.approx(1.0, abs=2e-3)
+    assert measure.positive_charge(t, -current, 0, 1.0) == \
+        pytest.approx(1.5, abs=4e-3)
+
+
+# ------------------------------------------------------------ netlist strays
+def test_spice_numbers_take_their_suffix():
+    assert model_bench.spice_number("3.9443e-15") == pytest.approx(3.9443e-15)
+    assert model_bench.spice_number("150f") == pytest.approx(150e-15)
+    assert model_bench.spice_number("1.5p") == pytest.approx(1.5e-12)
+    with pytest.raises(MeasureError):
+        model_bench.spice_number("ten")
+
+
+def test_strays_are_sorted_by_what_they_couple():
+    strays = model_bench.chain_strays(CASES / "model_chain.spice")
+    assert strays["count"] == 7
+    assert strays["node_phase"][0, 0] == pytest.approx(76e-15)
+    assert strays["node_stray"][0, 0] == pytest.approx(40e-15)
+    assert strays["node_middle"][0, 4] == pytest.approx(150e-15)
+    assert strays["middle_phase"][0, 4] == pytest.approx(151e-15)
+    assert strays["middle_stray"][0, 4] == pytest.approx(27e-15)
+    assert strays["node_stray"][1, 1] == pytest.approx(5e-15)
+    assert strays["phase"]["ph1"] == pytest.approx(240e-15)
+
+
+def test_a_netlist_without_the_chain_fails():
+    with pytest.raises(MeasureError):
+        model_bench.chain_strays(CASES / "stress_fake.spice")
+
+
+# ------------------------------------------------------------ stage bench output
+def _stage_log():
+    return (CASES / "model_stage.log").read_text()
+
+
+def test_stage_log_missing_a_figure_fails(tmp_path):
+    text = "\n".join(line for line in _stage_log().splitlines()
+                     if not line.startswith("i_two_b"))
+    with pytest.raises(MeasureError):
+        model_bench.read_stage(tmp_path, text, 1.8, {})
+
+
+def test_stage_log_with_a_garbled_figure_fails(tmp_path):
+    text = _stage_log().replace("i_one_a             =  4.971065e-05",
+                                "i_one_a             =  4.97l065e-05")
+    with pytest.raises(MeasureError):
+        model_bench.read_stage(tmp_path, text, 1.8, {})
+
+
+def test_stage_waveforms_missing_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.read_stage(tmp_path, _stage_log(), 1.8, {})
+
+
+def test_stage_currents_in_the_wrong_order_fail(tmp_path):
+    text = _stage_log().replace("i_one_a             =  4.971065e-05",
+                                "i_one_a             =  2.971065e-05")
+    with pytest.raises(MeasureError):
+        model_bench.read_stage(tmp_path, text, 1.8, {})
