@@ -8,7 +8,7 @@ BUILD    := build
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic probes layout test pytest signoff regulation crossings skip-reference clean
+.PHONY: all setup logic probes layout flow test pytest signoff regulation crossings skip-reference clean
 all: logic probes layout
 
 # ------------------------------------------------------------ set-up
@@ -114,6 +114,12 @@ spice/pump_ctrl.spice: $(CTRL_CDL)
 	  echo "* Park, skip gate and ready flag on sky130_fd_sc_hd"; \
 	  echo "*-----------------------------------------------------------------------"; \
 	  cat $<; } > $@
+
+# ------------------------------------------------------------ flow
+# The kit's stock OpenROAD flow on the logic, then its slack at the slow
+# and fast corners, one at a time.
+flow:
+	$(PYTHON) -m metboost.flow $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)
