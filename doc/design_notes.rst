@@ -801,3 +801,37 @@ showed them.
    by a fifth with how the runs share the cores' caches, so the budget of
    180 CPU minutes is met in two of the three runs, and a 25 us run would
    still take several times 3 CPU minutes.
+
+5 Logic flow
+============
+
+5.1 Stock power grid did not fit the block
+   The platform's grid sets met4 and met5 straps at a 27.2 um pitch, and
+   pdngen stopped with PDN-0185 in the 29 um core of pump_ctrl. The
+   flow's own ``flow/pump_ctrl/pdn.tcl`` sets the straps at 13.6 um, and
+   it names the nets vdd and vss, so the RTL's supply ports become the
+   block's power pins on met5.
+
+5.2 Final report never ended
+   After writing its metrics, the stock final report saves images through
+   the GUI. With no display, one GUI call failed (GUI-0111, a timing pin
+   of the tree builder's dummy load clkload1 with no net), and openroad
+   then waited for over ten minutes with no CPU use. ``post_final.tcl``
+   ends the step once the final database and metrics are written, and the
+   images are not made.
+
+5.3 Port buffers were delay cells
+   buffer_ports chose clkdlybuf4s15_1 for all six port buffers. At the
+   slow corner (ss_n40C_1v60, the flow's nominal extraction) the one on
+   park took 0.81 ns, and every output edge was slow. BUFFER_PORTS_ARGS
+   names buf_2, and pclk's output buffer now takes 0.39 ns at the slow
+   corner of ``make flow``.
+
+5.4 Clock tree on the comparator output
+   With want a clock from the start, the tree builder treated its whole
+   fanout as a clock net, so three clkbuf_8 and a dummy load drove the
+   skip gate's mux selects, and want reached the fall flop's D 1.33 ns
+   after the port (slow corner, nominal extraction). want now becomes a
+   clock only once the tree is built, so the ready flop and the skip gate
+   share the input buffer of want, and the path takes 1.03 ns at the slow
+   corner of ``make flow``.

@@ -148,6 +148,7 @@ Two commands do all the set-up on a fresh machine.
 | `make regulation` | the main job: the typical regulation run at 20 uA, and `doc/regulation_tt.png` with VHV, ph1 and pump node A4 |
 | `make layout`     | `build/gds/pump_chain.gds` and its picture `doc/pump_chain.png`, from `layout/pump_chain.py` |
 | `make crossings`  | outside CI, the regulation, stress and block benches at the six crossings of `benches/crossings.toml`, with logs in `build/crossings` and the figures in `doc/crossings.rst` |
+| `make flow`       | the kit's stock OpenROAD flow on the logic into `build/flow`, then its violations and its setup and hold slack at the slow and fast corners |
 | `make skip-reference` | outside CI, the skip flops of the logic with a 0.01 ns step at tt and ff_hot, the reference for their flop events |
 | `make test`       | rebuilds the generated netlists, runs the pytest cases and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
@@ -162,8 +163,9 @@ Two commands do all the set-up on a fresh machine.
 | `rtl/`      | the control logic in SystemVerilog |
 | `scripts/`  | Yosys and OpenROAD scripts that map the logic to standard cells |
 | `layout/`   | the klayout.db script that draws the pump chain |
+| `flow/`     | the ORFS configuration, constraints and timing script of the logic |
 | `benches/`  | whole-circuit testbenches; `benches/blocks/` holds the block benches |
-| `metboost/` | waveform measurements, stress probes and plots in Python |
+| `metboost/` | waveform measurements, stress probes, plots and the flow script in Python |
 | `tests/`    | pytest cases; `tests/cases/` holds inputs written for them |
 | `signoff/`  | the sign-off configuration, the locked limits and the pending list |
 | `doc/`      | error budget, design review and design notes |
