@@ -8,9 +8,11 @@
 
 The kit's stock flow (ORFS, sky130hd) takes rtl/pump_ctrl.sv from
 synthesis to the final layout in folder ($SIGNOFF_DIR when set, else
-build/flow), and KLayout checks the GDS. The routed design is then timed
-in one openroad session for each corner, with that corner's Liberty and
-RC rules only. The violations are the routing DRC errors after detailed
+build/flow), and KLayout checks the GDS. The routed block must have
+exactly the ports of the pump_ctrl subcircuit that the whole-circuit
+benches simulate ($SIGNOFF_NETLIST when set, else spice/pump_ctrl.spice).
+It is then timed in one openroad session for each corner, with that
+corner's Liberty and RC rules only. The violations are the routing DRC errors after detailed
 routing, the nets that fail check_antennas after routing, the final
 slew, capacitance and fanout violations, the detailed placement
 violations and the KLayout DRC items. Any step, report or figure that
@@ -28,6 +30,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = os.path.join(ROOT, "flow", "pump_ctrl")
 CONFIG = os.path.join(DESIGN, "config.mk")
 STA_SCRIPT = os.path.join(DESIGN, "sta.tcl")
+SCHEMATIC = os.path.join(ROOT, "spice", "pump_ctrl.spice")
 CORNERS = ("slow", "fast")
 
 # OpenSTA reports a slack with no path behind it as about 1e30.
@@ -50,13 +53,19 @@ class FlowError(RuntimeError):
 
 # ------------------------------------------------------------ report parsing
 
-def read_metrics(path, keys):
-    """Counts under keys in one ORFS metrics file, each a whole number."""
+def read_text(path):
     try:
         with open(path) as handle:
-            metrics = json.load(handle)
+            return handle.read()
     except OSError as error:
         raise FlowError(f"{path}: {error.strerror}") from error
+
+
+def read_metrics(path, keys):
+    """Counts under keys in one ORFS metrics file, each a whole number."""
+    text = read_text(path)
+    try:
+        metrics = json.loads(text)
     except ValueError as error:
         raise FlowError(f"{path}: not JSON ({error})") from error
     if not isinstance(metrics, dict):
@@ -74,14 +83,35 @@ def read_metrics(path, keys):
 
 def read_drc_count(path):
     """The item count that the stock 'make drc' writes after KLayout."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise FlowError(f"{path}: {error.strerror}") from error
+    text = read_text(path)
     if not re.fullmatch(r"\s*\d+\s*", text):
         raise FlowError(f"{path}: {text.strip()[:40]!r} is not a count")
     return int(text)
+
+
+def subcircuit_ports(text, name):
+    """Ports of one .subckt in a SPICE netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.findall(rf"^\.subckt\s+{name}\s+([^\n]*)$", joined,
+                       re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} subcircuits named {name}")
+    ports = [word for word in found[0].split() if "=" not in word]
+    if not ports:
+        raise FlowError(f"subcircuit {name} has no ports")
+    return ports
+
+
+def def_pins(text):
+    """Names of the pins in the PINS section of a DEF."""
+    section = re.search(r"^PINS (\d+) ;(.*?)^END PINS", text,
+                        re.MULTILINE | re.DOTALL)
+    if not section:
+        raise FlowError("no PINS section in the DEF")
+    pins = re.findall(r"^\s*- (\S+) \+ NET", section[2], re.MULTILINE)
+    if len(pins) != int(section[1]):
+        raise FlowError(f"{len(pins)} pins read of {section[1]}")
+    return pins
 
 
 def read_slack(text):
@@ -147,14 +177,22 @@ def flow(work):
     run(make + ["finish"], os.path.join(work, "flow.log"), env)
 
     # The stock DRC deck asks for four threads.
-    with open(where["KLAYOUT_DRC_FILE"]) as handle:
-        deck = handle.read()
+    deck = read_text(where["KLAYOUT_DRC_FILE"])
     one_thread = os.path.join(work, "drc_one_thread.lydrc")
     with open(one_thread, "w") as handle:
         handle.write(re.sub(r"^threads\(\d+\)", "threads(1)", deck,
                             flags=re.MULTILINE))
     run(make + [f"KLAYOUT_DRC_FILE={one_thread}", "drc"],
         os.path.join(work, "drc.log"), env)
+
+    # ------------------------------------------------------------ ports
+    netlist = os.environ.get("SIGNOFF_NETLIST") or SCHEMATIC
+    simulated = subcircuit_ports(read_text(netlist), "pump_ctrl")
+    routed = def_pins(read_text(
+        os.path.join(where["RESULTS_DIR"], "6_final.def")))
+    if sorted(simulated) != sorted(routed):
+        raise FlowError(f"routed ports {sorted(routed)} differ from the "
+                        f"simulated {sorted(simulated)} in {netlist}")
 
     # ------------------------------------------------------------ violations
     violations = 0
@@ -180,8 +218,7 @@ def flow(work):
         log = os.path.join(work, f"sta_{corner}.log")
         run(["openroad", "-no_init", "-no_splash", "-threads", "1",
              "-exit", STA_SCRIPT], log, corner_env)
-        with open(log) as handle:
-            slack = read_slack(handle.read())
+        slack = read_slack(read_text(log))
         figures[f"setup_slack_{corner}_ns"] = slack["setup"]
         figures[f"hold_slack_{corner}_ns"] = slack["hold"]
     return figures

@@ -63,6 +63,39 @@ def test_missing_drc_count_fails(tmp_path):
         flow.read_drc_count(str(tmp_path / "6_drc_count.rpt"))
 
 
+# ------------------------------------------------------------ ports
+def test_subcircuit_ports_join_continuation_lines():
+    ports = flow.subcircuit_ports(read("flow_ports.spice"), "pump_ctrl")
+    assert ports == ["clk", "pclk", "vdd", "vss"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(FlowError):
+        flow.subcircuit_ports(read("flow_ports.spice"), "clock_gen")
+
+
+def test_def_pins_include_the_supplies():
+    assert flow.def_pins(read("flow_pins.def")) == ["clk", "pclk", "vdd",
+                                                    "vss"]
+
+
+def test_cut_def_fails():
+    with pytest.raises(FlowError):
+        flow.def_pins(read("flow_pins_short.def"))
+
+
+def test_def_with_fewer_pins_than_it_counts_fails():
+    text = read("flow_pins.def").replace("PINS 4 ;", "PINS 5 ;")
+    with pytest.raises(FlowError):
+        flow.def_pins(text)
+
+
+def test_project_netlist_has_the_ports_of_the_rtl():
+    ports = flow.subcircuit_ports(flow.read_text(flow.SCHEMATIC), "pump_ctrl")
+    assert sorted(ports) == ["clk", "dis", "en", "park", "pclk", "ready",
+                             "run", "vdd", "vss", "want"]
+
+
 # ------------------------------------------------------------ slack
 def test_slack_lines_are_read():
     slack = flow.read_slack(read("flow_sta.log"))
