@@ -12,11 +12,13 @@ build/flow), and KLayout checks the GDS. The routed block must have
 exactly the ports of the pump_ctrl subcircuit that the whole-circuit
 benches simulate ($SIGNOFF_NETLIST when set, else spice/pump_ctrl.spice).
 It is then timed in one openroad session for each corner, with that
-corner's Liberty and RC rules only. The violations are the routing DRC errors after detailed
-routing, the nets that fail check_antennas after routing, the final
-slew, capacitance and fanout violations, the detailed placement
-violations and the KLayout DRC items. Any step, report or figure that
-is missing or cannot be read stops the script with a non-zero exit.
+corner's Liberty and RC rules only.
+
+The violations are the routing DRC errors after detailed routing, the
+nets that fail check_antennas after routing, the final slew,
+capacitance and fanout violations, the detailed placement violations
+and the KLayout DRC items. Any step, report or figure that is missing
+or cannot be read stops the script with a non-zero exit.
 """
 
 import json
