@@ -165,13 +165,6 @@ def read_stage(folder, log_text, vdd, params):
     raw = spice.values(log_text, STAGE_FIGURES)
     if raw["want_high"] < 0.9 * vdd or raw["want_low"] > 0.1 * vdd:
         raise MeasureError("the comparator fixture does not switch with VHV")
-    cols = read_table(Path(folder) / "stage.txt",
-                      ["time", "v(ld1)", "v(ld2)", "v(ld3)", "v(ld4)",
-                       "i(vdrv)", "i(vbst)", "i(vbso)"])
-    t = cols["time"]
-    start, stop = WINDOW
-    cycles = (stop - start) * model.CLOCK_HZ
-
     figures = {}
     figures["cs_single_f"] = abs(raw["i_cs_single"]) / PUMP_SLOPE
     figures["cs_pair_f"] = abs(raw["i_cs_pair"]) / PUMP_SLOPE
@@ -203,6 +196,13 @@ def read_stage(folder, log_text, vdd, params):
     figures["stage_gain_v"] = g_two - g_one
     figures["vt_stage_v"] = vdd * alpha_fix - figures["stage_gain_v"]
     figures["vt_out_v"] = figures["stage_gain_v"] - g_one
+
+    cols = read_table(Path(folder) / "stage.txt",
+                      ["time", "v(ld1)", "v(ld2)", "v(ld3)", "v(ld4)",
+                       "i(vdrv)", "i(vbst)", "i(vbso)"])
+    t = cols["time"]
+    start, stop = WINDOW
+    cycles = (stop - start) * model.CLOCK_HZ
 
     # Transfer duty, the share of time the boost phase is high
     boost_high = (cols["v(ld4)"] > 0.5 * vdd).astype(float)

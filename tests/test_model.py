@@ -154,27 +154,46 @@ def _stage_log():
     return (CASES / "model_stage.log").read_text()
 
 
+def _with_value(name, value):
+    lines = []
+    for line in _stage_log().splitlines():
+        if line.split()[:1] == [name]:
+            line = f"{name} = {value} from= 6e-07 to= 1e-06"
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def test_stage_log_missing_a_figure_fails(tmp_path):
     text = "\n".join(line for line in _stage_log().splitlines()
                      if not line.startswith("i_two_b"))
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="prints no i_two_b"):
         model_bench.read_stage(tmp_path, text, 1.8, {})
 
 
 def test_stage_log_with_a_garbled_figure_fails(tmp_path):
-    text = _stage_log().replace("i_one_a             =  4.971065e-05",
-                                "i_one_a             =  4.97l065e-05")
-    with pytest.raises(MeasureError):
+    text = _with_value("i_one_a", "4.97l065e-05")
+    with pytest.raises(MeasureError, match="unparsed"):
+        model_bench.read_stage(tmp_path, text, 1.8, {})
+
+
+def test_stage_log_with_a_nan_fails(tmp_path):
+    text = _with_value("i_cs_pair", "nan")
+    with pytest.raises(MeasureError, match="not finite"):
         model_bench.read_stage(tmp_path, text, 1.8, {})
 
 
 def test_stage_waveforms_missing_fail(tmp_path):
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="stage.txt"):
         model_bench.read_stage(tmp_path, _stage_log(), 1.8, {})
 
 
 def test_stage_currents_in_the_wrong_order_fail(tmp_path):
-    text = _stage_log().replace("i_one_a             =  4.971065e-05",
-                                "i_one_a             =  2.971065e-05")
-    with pytest.raises(MeasureError):
+    text = _with_value("i_one_a", "2.0e-05")
+    with pytest.raises(MeasureError, match="do not fall"):
+        model_bench.read_stage(tmp_path, text, 1.8, {})
+
+
+def test_a_comparator_that_never_switches_fails(tmp_path):
+    text = _with_value("want_low", "1.8")
+    with pytest.raises(MeasureError, match="does not switch"):
         model_bench.read_stage(tmp_path, text, 1.8, {})
