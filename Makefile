@@ -4,11 +4,13 @@
 #-----------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+comma    := ,
+space    := $(empty) $(empty)
 BUILD    := build
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup logic logic-bench probes layout flow model-sweep datasheet test pytest signoff regulation crossings skip-reference clean
+.PHONY: all setup logic logic-bench probes layout flow model-sweep startup-plot load-curve datasheet-plots test pytest signoff regulation crossings skip-reference clean
 all: logic probes layout
 
 # ------------------------------------------------------------ set-up
@@ -45,6 +47,25 @@ regulation: setup all
 	signoff sim signoff/metboost.toml regulation --corner tt --at rload=375e3 --samples 0
 	$(PYTHON) -m metboost.plot $(REGULATION_RUN) doc/regulation_tt.png
 
+# ------------------------------------------------------------ datasheet curves
+# Outside CI. Start-up at the three corners, and supply current and
+# efficiency against load at tt from the transistors and the model.
+STARTUP_RUNS := $(BUILD)/signoff/metboost.sim.startup/spec/startup
+LOAD_RUNS    := $(BUILD)/signoff/metboost.sim.regulation/spec/regulation
+MODEL_TT_RUN := $(BUILD)/signoff/metboost.sim.model_stage/spec/model_stage/tt
+
+startup-plot: setup all
+	signoff sim signoff/metboost.toml startup -j 3 --corner tt,ss_cold,ff_hot --samples 0
+	$(PYTHON) -m metboost.curves startup $(STARTUP_RUNS) doc/startup.png
+
+load-curve: setup all
+	signoff sim signoff/metboost.toml regulation -j 4 --corner tt --samples 0 \
+	    --at rload=1.5e6,750e3,375e3,250e3
+	signoff sim signoff/metboost.toml model_stage --corner tt --samples 0
+	$(PYTHON) -m metboost.curves load $(LOAD_RUNS) $(MODEL_TT_RUN) doc/load_curve.png
+
+datasheet-plots: regulation startup-plot load-curve model-sweep layout
+
 # ------------------------------------------------------------ crossings
 # Outside CI. The regulation bench at 20 uA, the stress bench and each
 # block's shortest bench, once at each crossing of benches/crossings.toml.
@@ -67,6 +88,19 @@ crossings: all
 # a 0.01 ns step, as the reference for the flop events of design note 4.8.
 skip-reference: all
 	signoff sim benches/crossings.toml pump_ctrl_skip --corner tt,ff_hot --samples 0
+
+# ------------------------------------------------------------ model sweep
+# Outside CI. The model's stage benches at each process, at 1.62, 1.8 and
+# 1.98 V and at -40, 27 and 105 C, into a table and a plot for the
+# datasheet.
+SWEEP_CORNERS := $(foreach p,tt ss ff,$(foreach v,1v62 1v80 1v98,$(foreach t,m40 27 105,$(p)_$(v)_$(t))))
+SWEEP_RUNS    := $(BUILD)/signoff/sweep.sim.model_stage/spec/model_stage
+
+model-sweep: all
+	mkdir -p $(BUILD)/sweep
+	signoff sim benches/sweep.toml model_stage -j 8 --samples 0 \
+	    --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) > $(BUILD)/sweep/model_stage.log 2>&1
+	$(PYTHON) -m metboost.sweep $(SWEEP_RUNS) doc/model_sweep.rst doc/model_sweep.png
 
 # ------------------------------------------------------------ stress probes
 probes: benches/stress_probes.inc

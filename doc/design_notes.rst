@@ -899,3 +899,81 @@ showed them.
    clock only once the tree is built, so the ready flop and the skip gate
    share the input buffer of want, and the path takes 1.03 ns at the slow
    corner of ``make flow``.
+
+6 Pump model
+============
+
+6.1 Drivers' own charge read negative
+   The first stage deck took the charge of each phase's loads as the
+   positive part of the current in an ammeter between the generator and
+   the stage fixtures. That read 68.5 pC a cycle against 58.2 pC from the
+   generator's supply (tt). Trapezoidal ringing of the capacitor currents
+   and the pull of one phase on another through the fixtures both count
+   as positive current that never came from VDD. The generator now drives
+   plain capacitors in place of the chain, so its loads take exactly C
+   times the swing, and the fixtures get its phases through unit buffers.
+   The drivers' own charge then reads 2.5 pC a cycle at tt.
+
+6.2 Stage resistance under 1/(f Cs)
+   With one and with two stages ahead of the output stage, the stage
+   fixtures gave 27.7 kOhm and 53.3 kOhm at tt, where 1/(f Cs) of one
+   chain alone is 29.0 kOhm. The node's own stray is charged to the input
+   level and shared with the pump capacitor, so the stage resistance is
+   1/(f (Cs + Cb)), as in the textbook Dickson equation, and the model now
+   takes it so. What remains, Ron/D, reads -1.4 to -4.2 kOhm for both
+   chains over the corners. The gate equaliser returns the boost stack's
+   charge to the node every cycle, which a settling resistance cannot
+   show, so the figure is kept as measured and no longer forced to zero.
+
+6.3 Pair couplings counted as strays
+   The extracted chain puts 153 fF between each pair stage's node and its
+   middle node, and 151 fF between the middle node and the phase, beside
+   the MIM units. Counted as strays they gave 422 fF of stray a stage
+   position at tt. Each pair is now a T of its two units with those
+   couplings in parallel and only the middle node's 27 fF to the
+   substrate in the foot, which gives 3.63 pF and 292 fF a stage position.
+
+6.4 Comparator fixture did not switch
+   Held at 7.4 V after a ramp from VDD, the divider tap overshot to
+   1.225 V and took more than a microsecond to settle under the 1.2 V
+   reference, so want stayed low over the whole window. The fixture now
+   holds VHV at 7.0 V and then 7.9 V, and the comparator's current is
+   taken in each state: 9.6 uA asking for charge and 14.5 uA at rest (tt).
+   The model weights them by the skip duty. The discharge latch of the
+   same fixture first came up in its discharge state, with 62 uA from VHV
+   into VDD, because park was low from the start. park is now high for
+   the first 250 ns, as before an enable.
+
+6.5 A stage deck of two CPU minutes
+   The first stage deck took 115 s at tt. Its 0.1 ns largest step was not
+   the cost. A second generator for the fixtures and the fixtures' own
+   edges were, so the fixtures now take the generator's phases through
+   unit buffers. With KLU and a 1 us run the deck takes 32 s.
+
+6.6 Agreement with the transistors
+   The model's supply current at 20 uA is compared with a 5.6 us run of
+   the whole circuit at the same corner, averaged over whole skip cycles
+   from 2.5 to 5 us after enable. Over those whole cycles the supply
+   current is within 1.5 % of that of the 10 us window of the regulation
+   bench at tt and at all six crossings, so the shorter run is enough for
+   a 10 % row. The table below gives the figures of ``signoff sim
+   signoff/metboost.toml model`` at the three corners (2026-12-21). The
+   model's current at 7.2 V is 72 uA at tt, against 74.5 uA for the drawn
+   chain in the pump_drive bench.
+
+   ========  =========  ============  =====
+   Corner    Model      Transistors   Error
+   ========  =========  ============  =====
+   tt        266.8 uA   255.4 uA      4.5 %
+   ss_cold   297.2 uA   292.8 uA      1.5 %
+   ff_hot    260.3 uA   270.4 uA      3.7 %
+   ========  =========  ============  =====
+
+6.7 First planted circuit faults missed
+   A pair of stages 5 to 8 built from the single units of stages 1 to 4
+   halved their pump capacitance, but the model's headroom at 31 uA fell
+   only from 1.42 V to 0.45 V at ss_cold and stayed positive. A transfer
+   device drawn 1 um wide instead of 10 um moved the headroom by 0.04 V,
+   because the transfer still settles well within its window. The
+   planted fault is the boost pair hung from the pump pin, which takes
+   the headroom to -1.01 V at ss_cold.

@@ -324,5 +324,114 @@ was done about them are listed in the table below.
        high through a discharge.
      - low
      - Every flop is cleared by run (design note 3.8).
-     - pump_ctrl_tran block bench (ready cleared by dis and by en); the
-       logic bench in Icarus is not built yet.
+     - pump_ctrl_tran block bench (ready cleared by dis and by en); logic
+       bench in Icarus, on the RTL and the gate netlist, with dis raised
+       while running and en dropped mid-burst (0 failures); planted fault
+       park_ignores_dis (103616 failures).
+
+5 Review of the model, logic bench and flow
+===========================================
+
+The model, the logic's own benches and its flow were worked through in
+the same way once they ran. The findings are listed in the table below.
+The logic figures come from ``python3 -m metboost.logic`` and the flow
+figures from ``make flow`` on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - With en high and dis low from power-up, run never falls, so no flop
+       is ever cleared. pclk stayed unknown in all 70 samples of such a
+       reset test on the RTL and the gate netlist, and ready stayed
+       unknown until the first fall of want. On silicon ready can come up
+       high before regulation.
+     - medium
+     - None in the logic, which has no power-on reset, and the plan has
+       no analog one. The datasheet requires en low or dis high once VDD
+       is valid, as a power manager holds its enables during its own
+       reset.
+     - Reset test in Icarus, which starts each case with en low or dis
+       high (0 unknown outputs of 840 samples); open item power_up_state
+       in signoff/pending.
+   * - M2
+     - run rising while clk is high gives the rising-edge skip flop a
+       clock edge inside its recovery time. In the routed block the reset
+       releases 0.25 ns (slow corner) and 0.10 ns (fast corner) ahead of
+       the recovery limit. The simulated netlist has no clock tree, so
+       its margin is smaller and was not measured.
+     - low
+     - None needed, because want is low at every unpark (the comparator's
+       bias is cut while parked and it starts with want low), so the flop
+       loads its own state whichever way the edge falls.
+     - comparator_start bench (want stays low at start); the logic bench
+       holds want low at unpark as its input contract.
+   * - M3
+     - OpenROAD's write_cdl drops an input port when the mapped netlist
+       assigns one port straight to another. With park following en
+       alone, Yosys writes run = en, and the en port of the transistor
+       subcircuit is left unconnected with no warning.
+     - low
+     - The logic bench compares the gate netlist it simulates with the
+       transistor subcircuit, instance by instance, net by net and pin by
+       pin, and fails on any difference.
+     - logic bench; planted fault park_ignores_dis, where the case arises.
+   * - M4
+     - The routed block is not the netlist that the whole-circuit benches
+       simulate. It has 22 cells against 11: seven buf_2 port buffers, a
+       clock tree of three clkbuf_8 and a dummy load behind an and2_1
+       clock gate (and2_4 driving both flops directly in the simulated
+       netlist), a mux2_4, mux2i_1 and inv_1 skip gate in place of nor2_1,
+       a21oi_1 and mux2_1, park from nand2b_4 and run from inv_2, and 12
+       tap and 91 fill cells. Its supply ports are in the database only.
+     - low
+     - None. The added delays are under 1 ns against the 25 ns half
+       period, both corners of the flow hold every slack row, and the
+       transistor netlist keeps the mapping whose kit transistors the
+       whole-circuit benches have always run.
+     - flow bench (0 violations; setup 3.497 and 4.572 ns, hold 0.947 and
+       0.258 ns at the slow and fast corners).
+   * - M5
+     - The kit's res_xhigh_po body makes no noise in ngspice's .noise, so
+       the divider and the preamplifier loads read about 70 times under
+       4kTR and the noise estimate would read low.
+     - medium
+     - The noise deck adds 4kT/R across each body, with R from the
+       operating point, and the noise script fails unless the tap density
+       is within 10 % of 4kTR (design note 2.12).
+     - model and model_stage benches at every corner.
+   * - M6
+     - The discharge latch's operating point fell into its stopped state
+       in the noise deck at ff, 1.62 V and -40 C of the model sweep,
+       whatever the nodesets, so the divider switch was off.
+     - low
+     - A source at the running level of gdiv stands in for the discharge
+       stage in the noise deck, and the script still checks the state.
+     - model sweep (``make model-sweep``) at all 27 corners.
+   * - M7
+     - The single-stage fixtures give a stage resistance under 1/(f Cs)
+       and a transfer term Ron/D below zero, because the node's stray is
+       shared with the pump capacitor and the gate equaliser returns the
+       boost charge to the node.
+     - low
+     - The model takes the stage resistance as 1/(f (Cs + Cb)) + Ron/D
+       with Ron/D as measured (design note 6.2), and its supply current
+       agrees with the transistors within 4.5 %.
+     - model_agreement row at every corner.
+   * - M8
+     - A pair capacitor built from the smaller single units, a slip that
+       halves the pump capacitance of stages 5 to 8, leaves 0.45 V of the
+       model's headroom at ss_cold, so the headroom row does not catch it.
+     - low
+     - None. Such a pump still meets the 30 uA row in the model, and the
+       pump_drive row on the drawn chain and LVS guard the drawing itself.
+       The planted model fault is a boost pair on the pump pin, which the
+       headroom row catches (design note 6.7).
+     - model_headroom row; planted fault boost_pair_on_pump.
+

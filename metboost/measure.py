@@ -131,6 +131,20 @@ def cycle_mean(t, x, reference, start, stop, least_cycles=3):
     return time_mean(t, x, falls[0], falls[-1]), falls[-1] - falls[0]
 
 
+def swing(t, x, start, stop, share=0.1, step=0.05e-9):
+    """Distance between the low and high levels of a square wave.
+
+    The levels are the share and 1 - share quantiles of x resampled on an
+    even grid, so edge overshoot and the ringing of a step never count.
+    """
+    t, x = _checked(t, x)
+    tw, xw = _window(t, x, start, stop)
+    grid = np.arange(start, stop, step)
+    even = np.interp(grid, tw, xw)
+    high, low = np.quantile(even, [1 - share, share])
+    return float(high - low)
+
+
 def positive_charge(t, current, start, stop):
     """Charge of the positive part of a current over [start, stop]."""
     t, current = _checked(t, current)

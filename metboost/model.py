@@ -24,8 +24,9 @@ boost stacks, the phase nets and the drivers' own switching, while each
 coulomb delivered costs n + 1 from the supply whatever the duty.
 """
 
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
@@ -172,6 +173,25 @@ class Pump:
         high = vreg + band / 2 + self.packet_v(vreg) + 3 * self.noise_vhv
         low = vreg - band / 2 - droop - 3 * self.noise_vhv
         return high, low
+
+
+def save(pump, path):
+    """The pump's parameters as JSON, for plots and sweeps."""
+    data = asdict(pump)
+    data["cs"] = [float(x) for x in pump.cs]
+    data["cb"] = [float(x) for x in pump.cb]
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+        return Pump(**data)
+    except (OSError, ValueError, TypeError) as error:
+        raise ModelError(f"cannot read a pump from {path}: {error}") \
+            from error
 
 
 def ideal_pump(vdd, cs, stages=STAGES, frequency=CLOCK_HZ):

@@ -36,6 +36,7 @@ OVER_VHV = 7.9
 PUMP_SLOPE = 1.0 / 20e-9
 NODE_SLOPE = 0.2 / 20e-9
 WINDOW = (0.6e-6, 1.0e-6)
+METER_F = 1e-9
 
 # Phase loads of the generator in the stage deck: eight pump units of
 # 1.74 pF on each pump phase, and nine boost stacks on each boost phase,
@@ -145,7 +146,8 @@ def top_wire_estimates(path=TOP_CELL):
 
 # ------------------------------------------------------------ stage deck
 STAGE_FIGURES = ("i_cs_single", "i_cs_pair", "i_node_single", "i_node_pair",
-                 "i_one_a", "i_one_b", "i_two_a", "i_two_b",
+                 "q_one_a_0", "q_one_a_1", "q_one_b_0", "q_one_b_1",
+                 "q_two_a_0", "q_two_a_1", "q_two_b_0", "q_two_b_1",
                  "i_vhv_static", "i_comparator_high", "i_comparator_low",
                  "i_discharge", "want_high", "want_low")
 
@@ -183,8 +185,14 @@ def read_stage(folder, log_text, vdd, params):
         resistance = (v_b - v_a) / (current_a - current_b)
         return resistance, v_a + current_a * resistance - BASE_V
 
-    r_one, g_one = line(ONE_STAGE_K, raw["i_one_a"], raw["i_one_b"])
-    r_two, g_two = line(TWO_STAGE_K, raw["i_two_a"], raw["i_two_b"])
+    def mean_current(name):
+        return (raw[f"{name}_1"] - raw[f"{name}_0"]) * METER_F \
+            / (WINDOW[1] - WINDOW[0])
+
+    r_one, g_one = line(ONE_STAGE_K, mean_current("q_one_a"),
+                        mean_current("q_one_b"))
+    r_two, g_two = line(TWO_STAGE_K, mean_current("q_two_a"),
+                        mean_current("q_two_b"))
     # Each stage adds charge sharing through Cs and its strays, 1 / (f C),
     # and whatever its transfer device leaves unsettled, Ron / D.
     c_fix = figures["cs_pair_f"] + figures["cj_pair_f"]
@@ -199,7 +207,7 @@ def read_stage(folder, log_text, vdd, params):
 
     cols = read_table(Path(folder) / "stage.txt",
                       ["time", "v(ld1)", "v(ld2)", "v(ld3)", "v(ld4)",
-                       "i(vdrv)", "i(vbst)", "i(vbso)"])
+                       "v(qdrv)", "v(qbst)", "v(qbso)"])
     t = cols["time"]
     start, stop = WINDOW
     cycles = (stop - start) * model.CLOCK_HZ
@@ -209,17 +217,18 @@ def read_stage(folder, log_text, vdd, params):
     figures["transfer_duty"] = measure.time_mean(t, boost_high, start, stop)
 
     # Charge a cycle from the supply of logic and drivers, less its loads
-    supply = abs(measure.time_mean(t, cols["i(vdrv)"], start, stop)) \
-        / model.CLOCK_HZ
+    def charge(name):
+        column = cols[f"v({name})"]
+        return (np.interp(stop, t, column) - np.interp(start, t, column)) \
+            * METER_F / cycles
+
     loads = 0.0
     for k, capacitance in enumerate(_phase_loads(params), start=1):
-        high, low = measure.extremes(t, cols[f"v(ld{k})"], start, stop)
-        loads += capacitance * (high - low)
-    figures["q_driver_c"] = supply - loads
-    figures["q_boost_stage_c"] = measure.positive_charge(
-        t, cols["i(vbst)"], start, stop) / cycles
-    figures["q_boost_out_c"] = measure.positive_charge(
-        t, cols["i(vbso)"], start, stop) / cycles
+        loads += capacitance * measure.swing(t, cols[f"v(ld{k})"],
+                                             start, stop)
+    figures["q_driver_c"] = charge("qdrv") - loads
+    figures["q_boost_stage_c"] = charge("qbst")
+    figures["q_boost_out_c"] = charge("qbso")
 
     figures["i_vhv_static_a"] = abs(raw["i_vhv_static"]) \
         * model.TARGET_V / STATIC_VHV
@@ -320,6 +329,7 @@ def stage_run(corner):
     process = corner_process()
     pump, parts = build_pump(stage, strays, wires, corner.vdd, process)
     pump.noise_vhv = noise.figures(corner)["noise_total_vhv_uv"] * 1e-6
+    model.save(pump, corner.folder / "pump.json")
     return stage, pump, parts
 
 
@@ -341,7 +351,7 @@ def transistor_idd(corner):
                        "i(viload)"])
     t = cols["time"]
     t_en = measure.crossing(t, cols["v(en)"], 0.5 * corner.vdd, rising=True)
-    start, stop = t_en + 2.5e-6, t_en + 5e-6
+    start, stop = t_en + 2.5e-6, t_en + 4.5e-6
     idd, span = measure.cycle_mean(t, cols["i(vidd)"], cols["v(vhv)"],
                                    start, stop)
     iload = measure.time_mean(t, cols["i(viload)"], start, stop)

@@ -123,6 +123,14 @@ def test_positive_charge_counts_one_sign():
         pytest.approx(1.5, abs=4e-3)
 
 
+def test_swing_ignores_edge_overshoot():
+    t = np.linspace(0, 1e-6, 20001)
+    square = np.where((t % 50e-9) < 20e-9, 1.8, 0.0)
+    square[(t % 50e-9 > 0) & (t % 50e-9 < 0.5e-9)] = 2.1
+    assert measure.swing(t, square, 0.1e-6, 0.9e-6) == pytest.approx(1.8)
+    assert measure.swing(t, square / 2, 0.1e-6, 0.9e-6) == pytest.approx(0.9)
+
+
 # ------------------------------------------------------------ netlist strays
 def test_spice_numbers_take_their_suffix():
     assert model_bench.spice_number("3.9443e-15") == pytest.approx(3.9443e-15)
@@ -165,13 +173,13 @@ def _with_value(name, value):
 
 def test_stage_log_missing_a_figure_fails(tmp_path):
     text = "\n".join(line for line in _stage_log().splitlines()
-                     if not line.startswith("i_two_b"))
-    with pytest.raises(MeasureError, match="prints no i_two_b"):
+                     if not line.startswith("q_two_b_1"))
+    with pytest.raises(MeasureError, match="prints no q_two_b_1"):
         model_bench.read_stage(tmp_path, text, 1.8, {})
 
 
 def test_stage_log_with_a_garbled_figure_fails(tmp_path):
-    text = _with_value("i_one_a", "4.97l065e-05")
+    text = _with_value("q_one_a_1", "1.2l3e-05")
     with pytest.raises(MeasureError, match="unparsed"):
         model_bench.read_stage(tmp_path, text, 1.8, {})
 
@@ -188,7 +196,7 @@ def test_stage_waveforms_missing_fail(tmp_path):
 
 
 def test_stage_currents_in_the_wrong_order_fail(tmp_path):
-    text = _with_value("i_one_a", "2.0e-05")
+    text = _with_value("q_one_a_1", "0")
     with pytest.raises(MeasureError, match="do not fall"):
         model_bench.read_stage(tmp_path, text, 1.8, {})
 
@@ -197,3 +205,17 @@ def test_a_comparator_that_never_switches_fails(tmp_path):
     text = _with_value("want_low", "1.8")
     with pytest.raises(MeasureError, match="does not switch"):
         model_bench.read_stage(tmp_path, text, 1.8, {})
+
+
+def test_a_saved_pump_reads_back_the_same(tmp_path):
+    pump = model.Pump(vdd=1.8, cs=np.full(8, 3.5e-12), cb=np.full(8, 2e-13),
+                      vt_out=0.3, q_cycle=12e-12, notes=["typical"])
+    model.save(pump, tmp_path / "pump.json")
+    again = model.load(tmp_path / "pump.json")
+    assert again.supply_current(20e-6) == pytest.approx(
+        pump.supply_current(20e-6))
+    assert again.open_loop_v(31e-6) == pytest.approx(pump.open_loop_v(31e-6))
+    (tmp_path / "bad.json").write_text("{\"vdd\": 1.8")
+    with pytest.raises(model.ModelError):
+        model.load(tmp_path / "bad.json")
+

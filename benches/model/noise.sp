@@ -3,9 +3,12 @@
 * Divider and comparator noise referred to VHV
 *-----------------------------------------------------------------------
 
-* Regulation level. The sweeps start at 1 Hz, and flicker noise below that
-* is left to the offset budget.
-.param vhv_level = 7.5
+* Regulation level, 10 mV at the tap over the upper threshold, so that want
+* low is the only state of the comparator at every corner. At 7.5 V the
+* tap sits inside the hysteresis band, and the operating point came out
+* with want high at ff, 1.98 V and 105 C. The sweeps start at 1 Hz, and
+* flicker noise below that is left to the offset budget.
+.param vhv_level = 7.56
 
 * ------------------------------------------------------------ supplies
 VVSS    vss    0      0
@@ -21,12 +24,17 @@ CREF    vref   vss    1p
 IBIAS   vss    ibias  1u
 RBIAS   ibias  vss    100meg
 VRUN    run    vss    {vdd}
-VPARK   park   vss    0
 
 * ------------------------------------------------------------ devices under test
 XDIV    vhvd   gdiv   fb     vss    divider
 XCMP    fb     vref   ibias  run    want   vdd    vss    comparator
-XDIS    park   run    vhv    gdiv   vdd    vss    discharge
+* The discharge stage's clamp holds gdiv about 2.2 V under VHV while the
+* pump runs (5.16 V at 7.4 V in the model's stage deck, tt). A source at
+* that level stands in for it here, because the operating point of its
+* latch fell into the stopped state at some corners of the model sweep
+* (ff, 1.62 V, -40 C), whatever the nodesets. Its own noise reaches the
+* tap only through the top switch's gate and is left out.
+VGDIV   gdiv   vss    {vhv_level - 2.2}
 * flip-flop input
 CWANT   want   vss    5f
 
@@ -59,14 +67,12 @@ BNRA    vdd    xcmp.pa   i = v(nra)*sqrt(abs(i(VMRA))/(abs(v(vdd,xcmp.pa))+1e-12
 BNRB    vdd    xcmp.pb   i = v(nrb)*sqrt(abs(i(VMRB))/(abs(v(vdd,xcmp.pb))+1e-12))
 
 * ------------------------------------------------------------ operating point
-* The discharge latch and the comparator are both bistable, so the
-* operating point is steered to the running state with the pump idle:
-* gdiv clamped low, pg at VHV, want low. At 7.5 V the tap is above the
+* The comparator is bistable, so the operating point is steered to the
+* running state with the pump idle and want low. At 7.5 V the tap is above the
 * lower threshold, the output stage is railed and the hysteresis switches
 * are static, so the positive feedback carries no small signal and the
 * preamplifier and gain stage are linear and open loop. The script checks
 * this state from the printed levels.
-.nodeset v(xdis.pg)={vhv_level} v(gdiv)={vhv_level-3}
 .nodeset v(want)=0 v(xcmp.dech)={vdd}
 
 .control

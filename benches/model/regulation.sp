@@ -3,7 +3,7 @@
 * Short regulation run for the model's supply current
 *-----------------------------------------------------------------------
 * The runner places this body under the corner's models and the cells.
-* It is the regulation bench cut to a 2.5 us window from 2.5 us after enable,
+* It is the regulation bench cut to a 2 us window from 2.5 us after enable,
 * with VHV held at 7.4 V for the first 2 us.
 .include benches/harness.inc
 .include benches/precharge.inc
@@ -14,7 +14,7 @@ vrefsrc  refsrc  0      1.2
 rload    vhvl    0      {rload}
 
 .save v(vhv) v(vdd) v(en) i(vidd) i(viload)
-.tran 5n 5.6u uic
+.tran 5n 5.1u uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,26 +10,22 @@
 .include spice/pump_stage_single.spice
 .include spice/pump_output.spice
 
-* ------------------------------------------------------------ clock generator and logic
-* want is held high, so every clock edge is passed and the generator runs
-* at the full 20 MHz. The generator drives capacitors in place of the
-* chain, so the charge its loads take is exactly C times the swing and the
-* rest of its supply charge is the drivers' own. Each pump phase drives
-* eight pump capacitors and each boost phase nine boost stacks. The
-* extracted strays of the phase nets and the top cell's wire estimates
-* are added by the runner.
+* ------------------------------------------------------------ clock generator
+* The generator runs at the full 20 MHz from a clock through the output
+* resistance of a logic gate, as in the clock_phases bench. The skip flops
+* are left out, because with want held high they passed only six of eight
+* clock edges at tt, 1.98 V and 27 C in this deck, which was not traced
+* further, and the logic's own current is not part of the model. The generator
+* drives capacitors in place of the chain, so the charge its loads take is
+* exactly C times the swing and the rest of its supply charge is the
+* drivers' own. Each pump phase drives eight pump capacitors and each
+* boost phase nine boost stacks. The extracted strays of the phase nets
+* and the top cell's wire estimates are added by the runner.
 vdrv     vdrv     0        {vdd}
 vclk     clksrc   0        pulse(0 {vdd} 100n 1n 1n 24n 50n)
-rclk     clksrc   clk      500
-ven      ensrc    0        {vdd}
-ren      ensrc    en       1k
-vdis     dissrc   0        0
-rdis     dissrc   dis      1k
-vwant    wantsrc  0        {vdd}
-rwant    wantsrc  want     1k
-xctrl    clk dis en park pclk ready run vdrv 0 want                   pump_ctrl
+rclk     clksrc   pclk     3k
+vpark    park     0        0
 xclock   pclk park ld1 ld2 ld3 ld4 vdrv 0                             clock_gen
-cready   ready    0        10f
 cld1     ld1      0        {cload_pump + cph1_ext}
 cld2     ld2      0        {cload_pump + cph2_ext}
 cld3     ld3      0        {cload_boost + cph3_ext}
@@ -120,6 +116,26 @@ rbiasx   ibiasx   0        100meg
 xcmpx    tapx     vrefx    ibiasx   runx     wantx    vcmp     0    comparator
 cwantx   wantx    0        10f
 
+* ------------------------------------------------------------ charge meters
+* Each meter integrates a current on 1 nF, so its voltage is the charge in
+* nC. The mean of the sampled current would miss the backward-Euler step
+* that follows each clock breakpoint, which cost a sixth of the supply
+* charge at some corners. The boost meters take the positive part only.
+fqdrv    0        qdrv     vdrv     -1
+fqd1o    0        qd1o     vd1o     1
+fqd2o    0        qd2o     vd2o     1
+fqe1o    0        qe1o     ve1o     1
+fqe2o    0        qe2o     ve2o     1
+bqbst    0        qbst     i = max(i(vbst), 0)
+bqbso    0        qbso     i = max(i(vbso), 0)
+cqdrv    qdrv     0        1n
+cqd1o    qd1o     0        1n
+cqd2o    qd2o     0        1n
+cqe1o    qe1o     0        1n
+cqe2o    qe2o     0        1n
+cqbst    qbst     0        1n
+cqbso    qbso     0        1n
+
 * ------------------------------------------------------------ analysis
 .option klu
 .tran 5n 1u uic
@@ -132,16 +148,20 @@ meas tran i_cs_single    avg   i(vcout_s)  from=25n  to=35n
 meas tran i_cs_pair      avg   i(vcout_p)  from=25n  to=35n
 meas tran i_node_single  avg   i(vnode_s)  from=25n  to=35n
 meas tran i_node_pair    avg   i(vnode_p)  from=25n  to=35n
-meas tran i_one_a        avg   i(vd1o)     from=0.6u to=1u
-meas tran i_one_b        avg   i(vd2o)     from=0.6u to=1u
-meas tran i_two_a        avg   i(ve1o)     from=0.6u to=1u
-meas tran i_two_b        avg   i(ve2o)     from=0.6u to=1u
+meas tran q_one_a_0      find  v(qd1o)     at=0.6u
+meas tran q_one_a_1      find  v(qd1o)     at=1u
+meas tran q_one_b_0      find  v(qd2o)     at=0.6u
+meas tran q_one_b_1      find  v(qd2o)     at=1u
+meas tran q_two_a_0      find  v(qe1o)     at=0.6u
+meas tran q_two_a_1      find  v(qe1o)     at=1u
+meas tran q_two_b_0      find  v(qe2o)     at=0.6u
+meas tran q_two_b_1      find  v(qe2o)     at=1u
 meas tran i_vhv_static   avg   i(vhvx)     from=0.6u to=0.75u
 meas tran i_comparator_high avg i(vdd_cmp) from=0.6u to=0.75u
 meas tran i_comparator_low  avg i(vdd_cmp) from=0.85u to=1u
 meas tran i_discharge    avg   i(vdd_dis)  from=0.6u to=0.75u
 meas tran want_high      avg   v(wantx)    from=0.65u to=0.75u
 meas tran want_low       avg   v(wantx)    from=0.9u to=1u
-wrdata stage.txt v(ld1) v(ld2) v(ld3) v(ld4) i(vdrv) i(vbst) i(vbso)
+wrdata stage.txt v(ld1) v(ld2) v(ld3) v(ld4) v(qdrv) v(qbst) v(qbso)
 quit
 .endc
