@@ -951,23 +951,14 @@ showed them.
    unit buffers. With KLU and a 1 us run the deck takes 32 s.
 
 6.6 Agreement with the transistors
-   The model's supply current at 20 uA is compared with a 5.6 us run of
+   The model's supply current at 20 uA is compared with a 5.1 us run of
    the whole circuit at the same corner, averaged over whole skip cycles
-   from 2.5 to 5 us after enable. Over those whole cycles the supply
-   current is within 1.5 % of that of the 10 us window of the regulation
+   from 2.5 to 4.5 us after enable. Over those whole cycles the supply
+   current is within 2 % of that of the 10 us window of the regulation
    bench at tt and at all six crossings, so the shorter run is enough for
-   a 10 % row. The table below gives the figures of ``signoff sim
-   signoff/metboost.toml model`` at the three corners (2026-12-21). The
-   model's current at 7.2 V is 72 uA at tt, against 74.5 uA for the drawn
-   chain in the pump_drive bench.
-
-   ========  =========  ============  =====
-   Corner    Model      Transistors   Error
-   ========  =========  ============  =====
-   tt        266.8 uA   255.4 uA      4.5 %
-   ss_cold   297.2 uA   292.8 uA      1.5 %
-   ff_hot    260.3 uA   270.4 uA      3.7 %
-   ========  =========  ============  =====
+   a 10 % row. The agreement at each corner is given in the datasheet,
+   section 5.5. The model's drive at 7.2 V is 78 uA at tt, against 74.5 uA
+   for the drawn chain in the pump_drive bench.
 
 6.7 First planted circuit faults missed
    A pair of stages 5 to 8 built from the single units of stages 1 to 4
@@ -977,3 +968,18 @@ showed them.
    because the transfer still settles well within its window. The
    planted fault is the boost pair hung from the pump pin, which takes
    the headroom to -1.01 V at ss_cold.
+
+6.8 Sweep corners that did not run
+   The first model sweep stopped at 7 of its 27 corners. At 1.98 V the
+   skip flops in the stage deck, with want held high, passed only six of
+   eight clock edges (tt, 27 C), so the drivers' supply charge fell under
+   that of their loads. The generator now takes its clock straight from
+   a source through 3 kOhm, as in the clock_phases bench, and the logic's
+   own current is left out of the model. At ff, 1.98 V and 105 C the noise
+   deck's operating point came out with want high, because at 7.5 V the
+   tap sits inside the comparator's hysteresis band. The deck now holds
+   VHV at 7.56 V, 10 mV over the upper threshold at the tap, and the
+   discharge latch, whose operating point fell into its stopped state at
+   ff, 1.62 V and -40 C, is replaced there by a source at the running
+   level of gdiv (design review, finding M6). All 27 corners then ran.
+

@@ -21,7 +21,9 @@ out below zero, because the gate equaliser returns the boost stack's
 charge to the node each cycle. In skip mode the pump runs a share Io / I_open(Vreg) of the
 clock cycles. Every cycle it runs costs the charge of the node strays, the
 boost stacks, the phase nets and the drivers' own switching, while each
-coulomb delivered costs n + 1 from the supply whatever the duty.
+coulomb delivered costs n + 1 from the supply whatever the duty. The
+comparator's current is weighted by the duty between its two states, and
+the logic's own current, about 2 uA in the plan, is left out.
 """
 
 import json

@@ -1,0 +1,369 @@
+.. --------------------------------------------------------------------
+.. datasheet.rst
+.. Regulated 7.5 V charge pump for SKY130
+.. --------------------------------------------------------------------
+
+==================
+metboost datasheet
+==================
+
+1 Description
+=============
+
+metboost is a regulated 7.5 V charge pump for the SKY130 process. It runs
+from a 1.62 V to 1.98 V supply over -40 C to 105 C and delivers 20 uA, and
+30 uA at 7.2 V or more, into the gate drive of an on-chip NMOS load switch.
+Two interleaved eight-stage Dickson chains with boosted transfer gates are
+clocked in antiphase by a four-phase non-overlapping clock generator, so
+VHV receives a charge packet every half period of the 20 MHz clock. A
+compensated res_xhigh_po divider feeds a hysteretic comparator against the
+1.2 V reference, and the comparator gates the clock at its edges in skip
+mode. A cascoded level-shifting stage pulls VHV to VDD when the pump is
+disabled or discharged. Every circuit is a hand-written SPICE subcircuit on
+the kit's devices, and the control logic is SystemVerilog mapped to
+sky130_fd_sc_hd. The pump chain is drawn, and 107,790 um2 in area.
+
+Unless a table says otherwise, each figure below comes from the clean-clone
+CI run of commit @CI@ (``make test``, 2026-12-21), and is one of three
+kinds:
+
+* extracted: the whole circuit with the pump chain extracted from its
+  layout (capacitance only) and every other block from its schematic with
+  estimated wire loads,
+* schematic: a block bench on the block's schematic,
+* model: the Python model of the pump (metboost/model.py), whose parameters
+  come from single-stage benches at the same corner.
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, low R and C)
+and ff_hot (ff, 1.98 V, 105 C, high R and C).
+
+2 Block diagram
+===============
+
+The blocks and their connections are shown below.
+
+::
+
+                +-----------+  pclk  +-----------+ ph1..ph4 +------------------+
+     clk ------>| pump_ctrl |------->| clock_gen |--------->| pump_chain       |
+     en  ------>|  (logic)  |  park  | 4 phases, |          | 2 x (8 stages +  |--+--> vhv
+     dis ------>|           |------->| drivers   |          |    output stage) |  |
+     ready <----|           |        +-----------+          +------------------+  |
+                +-----------+                                                     |
+                  ^   |  park, run       +-----------+  gdiv  +-----------+        |
+                  |   +----------------->| discharge |------->| divider   |<-------+
+                  |                      | VHV -> VDD|<-------| 25 units  |
+                  |                      +-----------+  vhv   +-----------+
+                  |       want   +------------+    tap             |
+                  +--------------| comparator |<-------------------+
+                                 | hysteretic |<-- vref 1.2 V, ibias 1 uA
+                                 +------------+
+
+3 Pins
+======
+
+The top cell metboost has the pins in the table below.
+
+=====  =========  ==============  ====================================================
+Pin    Direction  Level           Function
+=====  =========  ==============  ====================================================
+vdd    supply     1.62 to 1.98 V  supply of every block
+vss    supply     0 V             ground and substrate
+clk    input      VDD logic       20 MHz clock
+en     input      VDD logic       enable, high to run
+dis    input      VDD logic       discharge, high stops the pump and pulls VHV to VDD
+vref   input      1.2 V           comparator reference, no DC current
+ibias  input      1 uA into pin   comparator bias, sunk by an NMOS diode to vss
+vhv    output     7.5 V           regulated output
+ready  output     VDD logic       high once VHV has first reached regulation
+=====  =========  ==============  ====================================================
+
+4 Operating conditions
+======================
+
+The figures of section 5 hold under the conditions below.
+
+=================================  =============================
+Condition                          Range
+=================================  =============================
+Supply VDD                         1.62 V to 1.98 V
+Temperature                        -40 C to 105 C
+Clock                              20 MHz, 50 % duty, 1 ns edges
+Reference vref                     1.2 V through 10 kOhm or less
+Bias ibias                         1 uA
+Load current                       0 to 20 uA, 30 uA at 7.2 V
+Load capacitance                   50 pF
+en at power-up                     low, or dis high, once VDD is valid
+=================================  =============================
+
+5 Electrical characteristics
+============================
+
+5.1 Regulation
+   The regulation bench draws its load through a resistor from a 50 pF
+   output, holds VHV at 7.4 V for 2 us after enable and takes its figures
+   from 3 to 13 us after enable. The highest and lowest VHV are the mean
+   plus or minus 3 sigma of 5 fixed-seed mismatch samples at 0 and 20 uA.
+   All figures in the table below are extracted.
+
+   ==========================================  ================  =======  =======  =======
+   Figure                                      Limit             tt       ss_cold  ff_hot
+   ==========================================  ================  =======  =======  =======
+   VHV highest, 0 and 20 uA                    at most 7.8 V     7.709 V  7.680 V  7.734 V
+   VHV lowest, 0 and 20 uA                     at least 7.2 V    7.312 V  7.314 V  7.297 V
+   VHV lowest with 30 uA at 7.2 V              at least 7.2 V    7.444 V  7.463 V  7.419 V
+   Regulation error at 20 uA                   at most 4 %       0.65 %   0.55 %   0.90 %
+   Ripple at 20 uA, peak to peak               at most 150 mV    84 mV    53 mV    114 mV
+   Efficiency at 20 uA                         at least 15 %     32.3 %   31.4 %   28.3 %
+   Supply current at 20 uA                     at most 800 uA    @IDDTT@  @IDDSS@  @IDDFF@
+   ==========================================  ================  =======  =======  =======
+
+   The supply current limit applies at tt. The ripple of these runs reads
+   high, because the default time step now and then flips the kit's skip
+   flops between clock edges, which a reference with a 0.5 ns step does not
+   do (section 9).
+
+5.2 Start-up and power-down
+   Start-up runs from a drained chain into 50 pF and 375 kOhm, and
+   power-down from regulation at no load into the 50 pF. All figures in
+   the table below are extracted.
+
+   ==========================================  ================  ========  ========  ========
+   Figure                                      Limit             tt        ss_cold   ff_hot
+   ==========================================  ================  ========  ========  ========
+   Enable to 90 % of the VHV step              at most 10 us     3.75 us   7.51 us   2.91 us
+   Enable low to VHV under VDD + 0.5 V         at most 5 us      0.85 us   0.82 us   0.99 us
+   VHV distance from VDD, disabled             at most 100 mV    0.15 mV   0.37 mV   0.11 mV
+   Supply current, disabled                    at most 5 uA      -0.013    -0.038    0.045 uA
+   ==========================================  ================  ========  ========  ========
+
+   The disabled supply current is that of the circuit alone, the bench's
+   bias source excluded, and lies within the simulator's current
+   resolution of zero.
+
+5.3 Device ratings
+   The stress bench starts a drained chain at no load, toggles en during
+   the ramp, regulates at 7.8 V and raises dis while running. All figures
+   in the table below are extracted.
+
+   ==========================================  ================  =======  =======  =======
+   Figure                                      Limit             tt       ss_cold  ff_hot
+   ==========================================  ================  =======  =======  =======
+   Highest node voltage                        at most 10.5 V    8.73 V   8.70 V   8.95 V
+   Largest gate-source voltage                 at most 5.5 V     4.33 V   4.80 V   4.29 V
+   Largest voltage across a MIM unit           at most 5.0 V     3.99 V   4.18 V   4.11 V
+   Largest voltage across a 1.8 V device       at most 2.1 V     2.04 V   1.92 V   2.32 V
+   ==========================================  ================  =======  =======  =======
+
+   The last row is the project's own and is not met at ff_hot (section 9).
+
+5.4 Blocks
+   The block figures in the table below are schematic, except the pump
+   drive, which is the extracted chain with its clock generator into VHV
+   held at 7.2 V (``signoff run signoff/pump.toml``).
+
+   ==========================================  =================  ========  ========  ========
+   Figure                                      Limit              tt        ss_cold   ff_hot
+   ==========================================  =================  ========  ========  ========
+   Comparator delay, 67 uV/ns ramp             30, 45 and 20 ns   16.3 ns   15.7 ns   18.5 ns
+   Comparator delay, 7 mV step                 30, 45 and 20 ns   11.5 ns   11.0 ns   12.7 ns
+   Divider tap lag, 0.42 mV/ns ramp            within 20 ns       0.5 ns    -2.9 ns   1.6 ns
+   Pump drive at 7.2 V                         at least 31 uA     74.5 uA   37.3 uA   95.8 uA
+   ==========================================  =================  ========  ========  ========
+
+5.5 Model
+   The model holds the pump equation of both chains, the skip-mode duty,
+   the supply current at that duty, the ripple and the efficiency. Its
+   pump capacitance, node strays, transfer resistance and thresholds come
+   from the schematic stages in single-stage benches at the same corner,
+   and the strays of each pump node and phase net from the extracted
+   chain, because the schematic stage carries none. The supply current at
+   20 uA is compared with a short regulation run of the whole circuit in
+   the same bench (extracted), over whole skip cycles from 2.5 to 4.5 us
+   after enable. The figures in the table below are model figures unless
+   marked.
+
+   ==========================================  ================  ========  ========  ========
+   Figure                                      Limit             tt        ss_cold   ff_hot
+   ==========================================  ================  ========  ========  ========
+   Pump capacitance a stage, both chains                         @CS@
+   Stray capacitance a pump node, both chains                    @CB@
+   Open-loop VHV at 31 uA                      over 7.2 V        @VOPEN@
+   Drive at 7.2 V                                                @DRIVE@
+   Skip duty at 20 uA                                            @DUTY@
+   Supply current at 20 uA                                       @IDDM@
+   Supply current at 20 uA, extracted                            @IDDT@
+   Agreement with the transistors              within 10 %       @AGREE@
+   Efficiency at 20 uA                                           @EFFM@
+   Packet at 7.5 V                                               @PACKET@
+   Ripple at 20 uA, noise estimate included                      @RIPM@
+   ==========================================  ================  ========  ========  ========
+
+   The headroom over the supply and temperature grid is in section 7.4.
+
+5.6 Noise
+   ngspice has no periodic noise analysis and its devices are silent in
+   transient, so the noise of the regulation loop is an estimate from
+   .noise at the regulation level. The divider, the comparator's front end
+   and the reference's 10 kOhm and 1 pF are referred to VHV over the front
+   end's own noise bandwidth of about 30 MHz (design note 2.12). The model
+   adds six times the rms figure to its ripple and three times it to each
+   side of its window. The table below gives the rms estimate at VHV.
+
+   ==========================================  ========  ========  ========
+   Figure                                      tt        ss_cold   ff_hot
+   ==========================================  ========  ========  ========
+   Total noise at VHV, rms (estimate)          @NOISE@
+   ==========================================  ========  ========  ========
+
+6 Timing
+========
+
+6.1 Control logic
+   pump_ctrl parks the clock generator, every phase low, whenever en is low
+   or dis is high. Park is combinational, so it acts with the clock
+   stopped, and the same condition clears both skip flops and ready
+   asynchronously. While running, each edge of clk that finds want high is
+   passed to pclk, and pclk holds its level at every other edge, so a skip
+   never shortens a phase and a burst resumes at the next clock edge after
+   want rises. want reaches the flops with no synchroniser. A want edge
+   within about 1 ns of a clk edge may be taken at that edge or at the
+   next, which moves one pclk edge by half a period and never makes a
+   short pulse. ready is set by the first fall of want after run rises,
+   which is the first time VHV reaches the upper threshold, and stays high
+   until en falls or dis rises. The comparator holds want low while parked
+   and at unpark.
+
+   The logic's own testbench runs a reference model against the RTL and
+   against the gate netlist, with directed and seeded random sequences of
+   en, dis, want and clk (``python3 -m metboost.logic``). The table below
+   gives its result.
+
+   ==========================================  ===============
+   Run                                         Result
+   ==========================================  ===============
+   Testbench, RTL, 654369 checks               @LOGICRTL@
+   Testbench, gate netlist, 654369 checks      @LOGICGATE@
+   Reset test, RTL, 840 samples                @RESETRTL@
+   Reset test, gate netlist, 840 samples       @RESETGATE@
+   ==========================================  ===============
+
+6.2 Logic after the flow
+   The kit's stock OpenROAD flow places and routes the logic on
+   sky130_fd_sc_hd in a 40 x 40 um die with a 5 % derate, and the result is
+   timed one corner at a time (``make flow``). The slow corner is
+   ss_n40C_1v60 and the fast corner ff_n40C_1v95, the worst setup and the
+   worst hold of the kit's views within the supply and temperature range.
+   The table below gives the figures.
+
+   ==========================================  ================  ==========
+   Figure                                      Limit             Value
+   ==========================================  ================  ==========
+   Routing, antenna and DRC violations         none              @VIOL@
+   Setup slack, slow corner                    at least 0 ns     @SSS@
+   Hold slack, slow corner                     at least 0 ns     @HSS@
+   Setup slack, fast corner                    at least 0 ns     @SSF@
+   Hold slack, fast corner                     at least 0 ns     @HSF@
+   ==========================================  ================  ==========
+
+   Both setup figures are set by the 5 ns bound on the asynchronous inputs
+   en, dis and want, not by the clock period.
+
+6.3 Start-up and shutdown
+   VHV reaches 90 % of its step 3.75 us after enable at tt and 7.51 us at
+   ss_cold, and ready rises at the first trip of the comparator after that
+   (section 5.2). After en falls or dis rises, VHV is under VDD + 0.5 V
+   within 1 us and rests within 1 mV of VDD.
+
+7 Typical curves
+================
+
+7.1 Start-up
+   The plot below shows VHV from enable at the three corners, from a
+   drained chain into 50 pF and 375 kOhm (``make startup-plot``, extracted,
+   2026-12-21).
+
+   .. image:: startup.png
+
+7.2 Regulation
+   The plot below shows the typical regulation run at 20 uA, with VHV held
+   for the first 2 us, and the ph1 phase and pump node A4 in skip mode over
+   the last microsecond (``make regulation``, extracted, tt).
+
+   .. image:: regulation_tt.png
+
+7.3 Supply current and efficiency against load
+   The plot below gives the supply current and efficiency at tt against
+   the load current, from the model and from regulation runs of the whole
+   circuit at 5, 10, 20 and 30 uA (``make load-curve``, model and
+   extracted, 2026-12-21).
+
+   .. image:: load_curve.png
+
+7.4 Headroom over supply and temperature
+   The plot below gives the model's open-loop headroom at 31 uA and its
+   efficiency at 20 uA at each process, at 1.62, 1.8 and 1.98 V and at -40,
+   27 and 105 C (``make model-sweep``, model, 2026-12-21). The same figures
+   are tabled in the generated file model_sweep.rst next to this one.
+
+   .. image:: model_sweep.png
+
+7.5 Layout
+   The pump chain is drawn flat in 270 x 399 um (``make layout``). Chain A
+   and chain B are mirror images about the four pairs of phase buses in
+   the middle, stage by stage, with stage 1 at the top.
+
+   .. image:: pump_chain.png
+
+8 Application notes
+===================
+
+8.1 Load-switch gate drive
+   VHV drives the gate of an NMOS load switch, whose gate capacitance is
+   part of the 50 pF load and whose gate leakage is part of the load
+   current. With the switch's source at the switched rail, its gate-source
+   voltage is 7.5 V less that rail, so the switch must be a
+   nfet_g5v0d10v5 or another device rated for that voltage. The 30 uA
+   figure leaves 10 uA over the 20 uA load for the switch's own leakage and
+   any gate clamp.
+
+8.2 Turn-on and turn-off
+   Raise en with dis low to turn the switch on. VHV reaches 90 % of its
+   step within 10 us at every corner, and ready marks the first time
+   it reaches regulation, so the load may be connected on ready. Drop en,
+   or raise dis, to turn the switch off. VHV then falls under VDD + 0.5 V
+   within 5 us and rests at VDD, not at ground. A switch whose source sits
+   within a threshold of VDD is then off. A switch on a rail lower than
+   VDD keeps VDD on its gate and stays partly on, so it needs its own pull
+   to ground.
+
+8.3 Power-up
+   The logic has no power-on reset. Hold en low, or dis high, once VDD is
+   valid, so that the flops and ready are cleared before the pump first
+   runs. With en high from power-up, ready can come up high before VHV is
+   in regulation.
+
+8.4 Output loading
+   A DC load beyond 30 uA at 7.2 V takes VHV out of regulation at the slow
+   corner, and the comparator then runs the pump at full rate. The model
+   gives the drive at 7.2 V at every corner in section 5.5.
+
+9 Open items
+============
+
+The items below stand open in signoff/pending, which CI prints on every
+run.
+
+* The largest voltage across a 1.8 V device reaches 2.32 V at ff_hot
+  against the project's own 2.1 V, because the chain pulls the clock phases
+  below ground. Three recorded attempts did not bring it under, and it is
+  listed as out of reach with that best figure.
+* The middle nodes of the pump pairs of stages 5 to 8 have no DC path, and
+  the kit has no MIM leakage model to show where they settle on silicon.
+* The default time step flips the kit's skip flops between clock edges now
+  and then, which reads the ripple high.
+* The divider tap lag misses its own 20 ns at five of the six crossings of
+  the operating ranges.
+* A 25 us whole-circuit run takes more than its 3 CPU minutes, and the CPU
+  time of CI is close to its budget.
+* With en high from power-up, no flop is cleared (section 8.3).

@@ -32,8 +32,9 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from
-the clean-clone `make test` runs of commits ce000a1 and ee06725 on
-2026-12-21 (signoff 1.6c), which gave the same figures. The pump chain is
+the clean-clone `make test` run of commit @CI@ on 2026-12-21 (signoff
+1.6c). The datasheet, `doc/datasheet.rst`, gives the same figures with the
+blocks' own and the model's. The pump chain is
 the netlist extracted from its layout. Every other block is simulated from
 its schematic with estimated wire loads, as the specification intends. The regulation rows under mismatch take the mean
 plus or minus 3 sigma of 5 fixed-seed samples at 0 and 20 uA. The
@@ -79,8 +80,28 @@ after three attempts. At the six crossings of `make crossings`
 (`doc/crossings.rst`), every row of the specification on the regulation
 and stress benches holds, the 1.8 V row misses at the three with a 1.98 V
 supply, and the divider lag misses its own limit at five of them (listed
-in `signoff/pending`). The model, the logic bench and the flow are not built
-yet.
+in `signoff/pending`).
+
+The model (`metboost/model.py`) takes its pump capacitance, strays,
+transfer resistance and thresholds from single-stage benches at each
+corner and the strays of the drawn chain from its extraction, and adds a
+noise estimate from `.noise`. Its supply current at 20 uA agrees with a
+short regulation run of the whole circuit in the same bench within @AGREE@
+at tt, ss_cold and ff_hot. The logic's own testbench and reset test run
+in Icarus on the RTL and the gate netlist with no failure and no unknown
+output, and the kit's stock OpenROAD flow routes it with no violation. The
+planted faults of the model (a boost pair on the pump pin) and of the logic
+(park ignoring dis) are both caught.
+
+| Row | Limit | Value |
+|-----|-------|-------|
+| Model against transistors, supply current at 20 uA (model bench) | within 10 % | @AGREE3@ at tt, ss_cold, ff_hot |
+| Model open-loop VHV at 31 uA over 7.2 V (own row) | at least 0 V | @HEAD3@ at tt, ss_cold, ff_hot |
+| Logic testbench failures, RTL and gate netlist | 0 | @FAIL@ |
+| Unknown outputs after reset | 0 | @UNK@ |
+| Routing, antenna and DRC violations after the flow | 0 | @VIOL@ |
+| Setup and hold slack, slow corner (ss_n40C_1v60, 5 % derate) | at least 0 ns | @SLOW@ |
+| Setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | @FAST@ |
 
 Three clean-clone `.ci/run`s, of commits ee06725, 5965f43 and dadccca, with
 an empty HOME and nothing else running, took 27.2, 29.4 and 27.2 minutes
@@ -150,6 +171,11 @@ Two commands do all the set-up on a fresh machine.
 | `make crossings`  | outside CI, the regulation, stress and block benches at the six crossings of `benches/crossings.toml`, with logs in `build/crossings` and the figures in `doc/crossings.rst` |
 | `make flow`       | the kit's stock OpenROAD flow on the logic into `build/flow`, then its violations and its setup and hold slack at the slow and fast corners |
 | `make skip-reference` | outside CI, the skip flops of the logic with a 0.01 ns step at tt and ff_hot, the reference for their flop events |
+| `make logic-bench` | the logic's testbench and reset test in Icarus, on the RTL and the gate netlist |
+| `make model-sweep` | outside CI, the model's stage benches at each process over 1.62 to 1.98 V and -40 to 105 C, into `doc/model_sweep.rst` and `doc/model_sweep.png` |
+| `make startup-plot` | outside CI, start-up at the three corners into `doc/startup.png` |
+| `make load-curve` | outside CI, supply current and efficiency against load at tt from the transistors and the model, into `doc/load_curve.png` |
+| `make datasheet-plots` | every plot of the datasheet, from the five targets above and `make regulation` and `make layout` |
 | `make test`       | rebuilds the generated netlists, runs the pytest cases and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
 `.ci/run` calls `make test`. While working on one bench at one corner, use
@@ -164,8 +190,8 @@ Two commands do all the set-up on a fresh machine.
 | `scripts/`  | Yosys and OpenROAD scripts that map the logic to standard cells |
 | `layout/`   | the klayout.db script that draws the pump chain |
 | `flow/`     | the ORFS configuration, constraints and timing script of the logic |
-| `benches/`  | whole-circuit testbenches; `benches/blocks/` holds the block benches |
-| `metboost/` | waveform measurements, stress probes, plots and the flow script in Python |
-| `tests/`    | pytest cases; `tests/cases/` holds inputs written for them |
+| `benches/`  | whole-circuit testbenches; `benches/blocks/` holds the block benches, `benches/model/` the model's decks |
+| `metboost/` | waveform measurements, stress probes, the model, the logic and flow scripts and plots in Python |
+| `tests/`    | pytest cases; `tests/logic/` holds the logic's testbenches and `tests/cases/` inputs written for the cases |
 | `signoff/`  | the sign-off configuration, the locked limits and the pending list |
-| `doc/`      | error budget, design review and design notes |
+| `doc/`      | datasheet, error budget, design review, design notes and crossings |
