@@ -29,13 +29,19 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration is run whole. signoff exits non-zero on FAIL or
-# ERROR; the pending list is printed either way.
+# Each configuration is run whole, all at once, so that the short drawn
+# block's run fills the cores that the long whole-circuit runs leave idle
+# at their end. signoff exits non-zero on FAIL or ERROR; the logs and the
+# pending list are printed either way.
 signoff:
-	status=0; \
+	mkdir -p $(BUILD)
+	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

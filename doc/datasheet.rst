@@ -319,13 +319,15 @@ en at power-up                     low, or dis high, once VDD is valid
 ===================
 
 8.1 Load-switch gate drive
-   VHV drives the gate of an NMOS load switch, whose gate capacitance is
-   part of the 50 pF load and whose gate leakage is part of the load
-   current. With the switch's source at the switched rail, its gate-source
-   voltage is 7.5 V less that rail, so the switch must be a
-   nfet_g5v0d10v5 or another device rated for that voltage. The 30 uA
-   figure leaves 10 uA over the 20 uA load for the switch's own leakage and
-   any gate clamp.
+   VHV feeds the gate driver of an NMOS load switch, and the driver's
+   current is the load of the pump. While the switched rail is still low,
+   VHV puts up to 7.8 V between the switch's gate and source, more than
+   the 5.5 V that the kit's 5 V gate oxides are rated for, so the driver
+   must clamp the gate-source voltage of the switch. The clamp's current,
+   the switch's gate leakage and any level shifter all count against the
+   20 uA, and the 30 uA figure at 7.2 V leaves 10 uA over it. The gate
+   capacitance of the switch is part of the 50 pF, and a larger gate slows
+   the start-up of section 5.2.
 
 8.2 Turn-on and turn-off
    Raise en with dis low to turn the switch on. VHV reaches 90 % of its

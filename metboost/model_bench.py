@@ -37,6 +37,7 @@ PUMP_SLOPE = 1.0 / 20e-9
 NODE_SLOPE = 0.2 / 20e-9
 WINDOW = (0.6e-6, 1.0e-6)
 METER_F = 1e-9
+MIN_FIXTURE_A = 1e-6
 
 # Phase loads of the generator in the stage deck: eight pump units of
 # 1.74 pF on each pump phase, and nine boost stacks on each boost phase,
@@ -175,35 +176,8 @@ def read_stage(folder, log_text, vdd, params):
     figures["cj_pair_f"] = abs(raw["i_node_pair"]) / NODE_SLOPE \
         - figures["cs_pair_f"]
 
-    # One stage and output, then two stages and output, each held at two
-    # levels. The lower level draws the larger current.
-    def line(k, current_a, current_b):
-        v_a, v_b = BASE_V + k[0] * vdd, BASE_V + k[1] * vdd
-        if not current_a > current_b > 0:
-            raise MeasureError("the stage fixture currents do not fall "
-                               "with the held level")
-        resistance = (v_b - v_a) / (current_a - current_b)
-        return resistance, v_a + current_a * resistance - BASE_V
-
-    def mean_current(name):
-        return (raw[f"{name}_1"] - raw[f"{name}_0"]) * METER_F \
-            / (WINDOW[1] - WINDOW[0])
-
-    r_one, g_one = line(ONE_STAGE_K, mean_current("q_one_a"),
-                        mean_current("q_one_b"))
-    r_two, g_two = line(TWO_STAGE_K, mean_current("q_two_a"),
-                        mean_current("q_two_b"))
-    # Each stage adds charge sharing through Cs and its strays, 1 / (f C),
-    # and whatever its transfer device leaves unsettled, Ron / D.
     c_fix = figures["cs_pair_f"] + figures["cj_pair_f"]
-    alpha_fix = figures["cs_pair_f"] / c_fix
-    figures["r_stage_ohm"] = r_two - r_one
-    figures["ron_stage_ohm"] = figures["r_stage_ohm"] \
-        - 1 / (model.CLOCK_HZ * c_fix)
-    figures["ron_out_ohm"] = r_one - figures["r_stage_ohm"]
-    figures["stage_gain_v"] = g_two - g_one
-    figures["vt_stage_v"] = vdd * alpha_fix - figures["stage_gain_v"]
-    figures["vt_out_v"] = figures["stage_gain_v"] - g_one
+    figures.update(path_fits(raw, vdd, figures["cs_pair_f"], c_fix))
 
     cols = read_table(Path(folder) / "stage.txt",
                       ["time", "v(ld1)", "v(ld2)", "v(ld3)", "v(ld4)",
@@ -241,6 +215,53 @@ def read_stage(folder, log_text, vdd, params):
         if figures[name] <= 0:
             raise MeasureError(f"{name} is not positive")
     return figures
+
+
+def path_fits(raw, vdd, cs, c_node):
+    """Stage and output-stage figures from the two fixture paths.
+
+    Each path, one stage or two stages ahead of the output stage, is held
+    at two levels, and the lower level draws the larger current. A line
+    through the two points gives the path's resistance and open-circuit
+    gain. Where a path no longer drives its upper level by 1 uA, or two
+    stages read less resistance than one, the lines mean nothing, so the
+    resistance is taken as that of charge sharing alone and the gain from
+    the lower level. That reads the gain low, and stage_fit_valid is 0.
+    """
+    window = WINDOW[1] - WINDOW[0]
+    sharing = 1 / (model.CLOCK_HZ * c_node)
+
+    def current(name):
+        return (raw[f"{name}_1"] - raw[f"{name}_0"]) * METER_F / window
+
+    paths = []
+    for k, name, stages in ((ONE_STAGE_K, "q_one", 1),
+                            (TWO_STAGE_K, "q_two", 2)):
+        v_a, v_b = BASE_V + k[0] * vdd, BASE_V + k[1] * vdd
+        paths.append((v_a, v_b, current(f"{name}_a"), current(f"{name}_b"),
+                      stages))
+    valid = all(i_a > i_b > MIN_FIXTURE_A for _, _, i_a, i_b, _ in paths)
+    if valid:
+        lines = [((v_b - v_a) / (i_a - i_b), v_a, i_a)
+                 for v_a, v_b, i_a, i_b, _ in paths]
+        valid = lines[1][0] > lines[0][0]
+    if not valid:
+        lines = [(stages * sharing, v_a, max(i_a, 0.0))
+                 for v_a, _, i_a, _, stages in paths]
+    (r_one, v_one, i_one), (r_two, v_two, i_two) = lines
+    g_one = v_one + i_one * r_one - BASE_V
+    g_two = v_two + i_two * r_two - BASE_V
+
+    # Each stage adds charge sharing through Cs and its strays, 1 / (f C),
+    # and whatever its transfer device leaves unsettled, Ron / D.
+    fits = {"stage_fit_valid": 1.0 if valid else 0.0}
+    fits["r_stage_ohm"] = r_two - r_one
+    fits["ron_stage_ohm"] = fits["r_stage_ohm"] - sharing
+    fits["ron_out_ohm"] = r_one - fits["r_stage_ohm"]
+    fits["stage_gain_v"] = g_two - g_one
+    fits["vt_stage_v"] = vdd * cs / c_node - fits["stage_gain_v"]
+    fits["vt_out_v"] = fits["stage_gain_v"] - g_one
+    return fits
 
 
 def _phase_loads(params):
@@ -381,6 +402,7 @@ def main(argv):
             "vt_stage_v": stage["vt_stage_v"],
             "vt_out_v": stage["vt_out_v"],
             "transfer_duty": stage["transfer_duty"],
+            "stage_fit_valid": stage["stage_fit_valid"],
             **parts,
             "i_comparator_on_ua": stage["i_comparator_high_a"] * 1e6,
             "i_comparator_off_ua": stage["i_comparator_low_a"] * 1e6,

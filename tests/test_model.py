@@ -195,10 +195,48 @@ def test_stage_waveforms_missing_fail(tmp_path):
         model_bench.read_stage(tmp_path, _stage_log(), 1.8, {})
 
 
-def test_stage_currents_in_the_wrong_order_fail(tmp_path):
-    text = _with_value("q_one_a_1", "0")
-    with pytest.raises(MeasureError, match="do not fall"):
-        model_bench.read_stage(tmp_path, text, 1.8, {})
+def _fixture(one_a, one_b, two_a, two_b):
+    """Meter readings that give the four fixture currents in uA."""
+    scale = 1e-6 * (model_bench.WINDOW[1] - model_bench.WINDOW[0]) \
+        / model_bench.METER_F
+    raw = {}
+    for name, value in (("q_one_a", one_a), ("q_one_b", one_b),
+                        ("q_two_a", two_a), ("q_two_b", two_b)):
+        raw[f"{name}_0"] = 0.01
+        raw[f"{name}_1"] = 0.01 + value * scale
+    return raw
+
+
+def test_path_fits_recover_a_known_stage():
+    vdd, cs, c_node = 1.8, 1.7e-12, 1.8e-12
+    sharing = 1 / (20e6 * c_node)
+    r_one, r_two = sharing + 1e3, 2 * sharing + 1.5e3
+    g_one, g_two = 1.3, 2.8
+    currents = []
+    for k, r, g in ((model_bench.ONE_STAGE_K, r_one, g_one),
+                    (model_bench.TWO_STAGE_K, r_two, g_two)):
+        for share in k:
+            currents.append((g - share * vdd) / r * 1e6)
+    fits = model_bench.path_fits(_fixture(*currents), vdd, cs, c_node)
+    assert fits["stage_fit_valid"] == 1.0
+    assert fits["ron_stage_ohm"] == pytest.approx(500, abs=1)
+    assert fits["ron_out_ohm"] == pytest.approx(500, abs=1)
+    assert fits["stage_gain_v"] == pytest.approx(1.5, abs=1e-6)
+    assert fits["vt_out_v"] == pytest.approx(0.2, abs=1e-6)
+    assert fits["vt_stage_v"] == pytest.approx(vdd * cs / c_node - 1.5)
+
+
+def test_a_path_that_no_longer_drives_falls_back_low():
+    vdd, cs, c_node = 1.62, 1.5e-12, 1.6e-12
+    fits = model_bench.path_fits(_fixture(0.4, 0.0003, 3.7, 0.0006),
+                                 vdd, cs, c_node)
+    assert fits["stage_fit_valid"] == 0.0
+    assert fits["ron_stage_ohm"] == pytest.approx(0, abs=1e-6)
+    assert fits["ron_out_ohm"] == pytest.approx(0, abs=1e-6)
+    sharing = 1 / (20e6 * c_node)
+    g_one = 0.2 * vdd + 0.4e-6 * sharing
+    g_two = 0.55 * vdd + 3.7e-6 * 2 * sharing
+    assert fits["stage_gain_v"] == pytest.approx(g_two - g_one)
 
 
 def test_a_comparator_that_never_switches_fails(tmp_path):
