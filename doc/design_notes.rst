@@ -353,8 +353,8 @@ showed them.
    ss_cold and ff_hot. The top switch of the divider, a pfet_g5v0d10v5,
    gives positive and finite thermal noise when fully on.
 
-   The deck holds VHV at 7.5 V with the discharge stage running and the
-   comparator railed with want low. The hysteresis switches are then
+   The deck holds VHV at 7.5 V, with gdiv at the discharge stage's running
+   level and the comparator railed (design note 6.8). The hysteresis switches are then
    static and the positive feedback carries no small signal, so the
    preamplifier and gain stage are linear and open loop. Integrated to
    10 GHz, the divider's own noise at the tap read 543 uV at VHV at tt,
@@ -975,11 +975,15 @@ showed them.
    eight clock edges (tt, 27 C), so the drivers' supply charge fell under
    that of their loads. The generator now takes its clock straight from
    a source through 3 kOhm, as in the clock_phases bench, and the logic's
-   own current is left out of the model. At ff, 1.98 V and 105 C the noise
-   deck's operating point came out with want high, because at 7.5 V the
-   tap sits inside the comparator's hysteresis band. The deck now holds
-   VHV at 7.56 V, 10 mV over the upper threshold at the tap, and the
-   discharge latch, whose operating point fell into its stopped state at
-   ff, 1.62 V and -40 C, is replaced there by a source at the running
-   level of gdiv (design review, finding M6). All 27 corners then ran.
-
+   own current is left out of the model. At ff, 1.62 V and -40 C the
+   operating point of the discharge latch in the noise deck fell into its
+   stopped state, so a source at the running level of gdiv stands in for
+   the discharge stage there (design review, finding M6). At ff, 1.98 V and
+   105 C the comparator settled with its output stage balanced, dec at
+   0.77 V, at 7.5 V, which lies inside its hysteresis band. Moving VHV to
+   7.56 V, 10 mV over the upper threshold at the tap, railed it but
+   doubled the estimate at every corner (2365 against 1220 uV at tt),
+   because the front end left its linear range. The noise script now
+   tries 7.5 V first and then 20 mV either side, 3.2 mV at the tap, and
+   prints the level it used. Only that corner needed 7.52 V, and all 27
+   corners then ran.

@@ -412,7 +412,9 @@ figures from ``make flow`` on 2026-12-21.
        whatever the nodesets, so the divider switch was off.
      - low
      - A source at the running level of gdiv stands in for the discharge
-       stage in the noise deck, and the script still checks the state.
+       stage in the noise deck, and the script still checks the state. A
+       comparator left balanced at 7.5 V moves the noise run to 20 mV
+       either side (design note 6.8).
      - model sweep (``make model-sweep``) at all 27 corners.
    * - M7
      - The single-stage fixtures give a stage resistance under 1/(f Cs)

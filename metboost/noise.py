@@ -146,6 +146,10 @@ def grouped(found):
 
 # ------------------------------------------------------------ figures
 
+class UnrailedError(MeasureError):
+    """An operating point with the comparator's output stage balanced."""
+
+
 def _check_state(levels, corner):
     """The running state with the pump idle, or the figures mean nothing."""
     if not 1.1 < levels["op_fb_v"] < 1.3:
@@ -154,9 +158,12 @@ def _check_state(levels, corner):
     if not levels["op_gdiv_v"] < 7.5 - 1.5:
         raise MeasureError(f"gdiv is at {levels['op_gdiv_v']} V, so the "
                            "discharge latch is in its stopped state")
-    if not (levels["op_want_v"] < corner.vdd / 10
-            and levels["op_dec_v"] < corner.vdd / 10):
-        raise MeasureError("the comparator is not railed with want low "
+    low = corner.vdd / 10
+    high = corner.vdd - low
+    railed_low = levels["op_want_v"] < low and levels["op_dec_v"] < low
+    railed_high = levels["op_want_v"] > high and levels["op_dec_v"] > high
+    if not (railed_low or railed_high):
+        raise UnrailedError("the comparator is not railed "
                            f"(want {levels['op_want_v']} V, dec "
                            f"{levels['op_dec_v']} V)")
 
@@ -200,10 +207,30 @@ def figures_from_log(text, corner):
     return out
 
 
+# VHV of the noise runs: the regulation level first, then 20 mV either
+# side (3.2 mV at the tap), where the comparator has one railed state.
+LEVELS_V = (7.5, 7.52, 7.48)
+
+
 def figures(corner):
-    """Run the noise deck at a corner and return its figures."""
-    text = spice.run(corner, "noise", BODY.read_text(), minutes=5)
-    return figures_from_log(text, corner)
+    """Run the noise deck at a corner and return its figures.
+
+    A level whose operating point leaves the comparator unrailed is
+    passed over for the next one, and the level used is printed.
+    """
+    refused = []
+    for level in LEVELS_V:
+        text = spice.run(corner, "noise", BODY.read_text(),
+                         {"vhv_level": level}, minutes=5)
+        try:
+            result = figures_from_log(text, corner)
+        except UnrailedError as error:
+            refused.append(f"{level} V: {error}")
+            continue
+        result["noise_level_v"] = level
+        return result
+    raise MeasureError("no noise level gave a railed comparator: "
+                       + "; ".join(refused))
 
 
 def main():

@@ -179,3 +179,18 @@ def test_stopped_state_fails():
     with pytest.raises(MeasureError, match="want"):
         noise.figures_from_log(LOG.replace("op_want_v = 8.5E-07",
                                            "op_want_v = 1.8"), CORNER)
+
+
+def test_either_railed_state_serves():
+    high = LOG.replace("op_want_v = 8.5E-07", "op_want_v = 1.8").replace(
+        "op_dec_v = 0.016", "op_dec_v = 1.79")
+    assert noise.figures_from_log(high, CORNER)["noise_total_vhv_uv"] == \
+        pytest.approx(noise.figures_from_log(LOG, CORNER)[
+            "noise_total_vhv_uv"])
+
+
+def test_a_balanced_output_stage_is_refused_for_another_level():
+    balanced = LOG.replace("op_want_v = 8.5E-07", "op_want_v = 1.8").replace(
+        "op_dec_v = 0.016", "op_dec_v = 0.77")
+    with pytest.raises(noise.UnrailedError):
+        noise.figures_from_log(balanced, CORNER)

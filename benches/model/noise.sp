@@ -3,12 +3,11 @@
 * Divider and comparator noise referred to VHV
 *-----------------------------------------------------------------------
 
-* Regulation level, 10 mV at the tap over the upper threshold, so that want
-* low is the only state of the comparator at every corner. At 7.5 V the
-* tap sits inside the hysteresis band, and the operating point came out
-* with want high at ff, 1.98 V and 105 C. The sweeps start at 1 Hz, and
-* flicker noise below that is left to the offset budget.
-.param vhv_level = 7.56
+* The runner sets vhv_level, the regulation level or a few mV at the tap
+* either side of it, where the front end has its full gain. At 7.56 V the
+* estimate read twice as high, as the front end left its linear range.
+* The sweeps start at 1 Hz, and flicker noise below that is left to the
+* offset budget.
 
 * ------------------------------------------------------------ supplies
 VVSS    vss    0      0
@@ -68,12 +67,13 @@ BNRB    vdd    xcmp.pb   i = v(nrb)*sqrt(abs(i(VMRB))/(abs(v(vdd,xcmp.pb))+1e-12
 
 * ------------------------------------------------------------ operating point
 * The comparator is bistable, so the operating point is steered to the
-* running state with the pump idle and want low. At 7.5 V the tap is above the
-* lower threshold, the output stage is railed and the hysteresis switches
-* are static, so the positive feedback carries no small signal and the
-* preamplifier and gain stage are linear and open loop. The script checks
-* this state from the printed levels.
-.nodeset v(want)=0 v(xcmp.dech)={vdd}
+* running state with the pump idle and want low. With the output stage
+* railed the hysteresis switches are static, the positive feedback carries
+* no small signal, and the preamplifier and gain stage are linear and open
+* loop. Near its threshold the comparator can also settle with its output
+* stage balanced (dec at 0.77 V at ff, 1.98 V and 105 C), so the script
+* checks the state from the printed levels and moves vhv_level if needed.
+.nodeset v(want)=0 v(xcmp.dech)={vdd} v(xcmp.dec)=0
 
 .control
 op
