@@ -21,10 +21,10 @@ compensated res_xhigh_po divider feeds a hysteretic comparator against the
 mode. A cascoded level-shifting stage pulls VHV to VDD when the pump is
 disabled or discharged. Every circuit is a hand-written SPICE subcircuit on
 the kit's devices, and the control logic is SystemVerilog mapped to
-sky130_fd_sc_hd. The pump chain is drawn, and 107,790 um2 in area.
+sky130_fd_sc_hd. The pump chain is drawn, in 107,790 um2.
 
 Unless a table says otherwise, each figure below comes from the clean-clone
-CI run of commit @CI@ (``make test``, 2026-12-21), and is one of three
+CI run of commit dfdcb6f (``make test``, 2026-12-21), and is one of three
 kinds:
 
 * extracted: the whole circuit with the pump chain extracted from its
@@ -115,7 +115,7 @@ en at power-up                     low, or dis high, once VDD is valid
    Regulation error at 20 uA                   at most 4 %       0.65 %   0.55 %   0.90 %
    Ripple at 20 uA, peak to peak               at most 150 mV    84 mV    53 mV    114 mV
    Efficiency at 20 uA                         at least 15 %     32.3 %   31.4 %   28.3 %
-   Supply current at 20 uA                     at most 800 uA    @IDDTT@  @IDDSS@  @IDDFF@
+   Supply current at 20 uA                     at most 800 uA    258 uA   294 uA   268 uA
    ==========================================  ================  =======  =======  =======
 
    The supply current limit applies at tt. The ripple of these runs reads
@@ -186,34 +186,43 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  ========  ========  ========
    Figure                                      Limit             tt        ss_cold   ff_hot
    ==========================================  ================  ========  ========  ========
-   Pump capacitance a stage, both chains                         @CS@
-   Stray capacitance a pump node, both chains                    @CB@
-   Open-loop VHV at 31 uA                      over 7.2 V        @VOPEN@
-   Drive at 7.2 V                                                @DRIVE@
-   Skip duty at 20 uA                                            @DUTY@
-   Supply current at 20 uA                                       @IDDM@
-   Supply current at 20 uA, extracted                            @IDDT@
-   Agreement with the transistors              within 10 %       @AGREE@
-   Efficiency at 20 uA                                           @EFFM@
-   Packet at 7.5 V                                               @PACKET@
-   Ripple at 20 uA, noise estimate included                      @RIPM@
+   Pump capacitance a stage, both chains                         3.63 pF   3.23 pF   4.05 pF
+   Stray capacitance a pump node, both chains                    292 fF    278 fF    307 fF
+   Open-loop VHV at 31 uA                      over 7.2 V        11.65 V   8.63 V    13.44 V
+   Drive at 7.2 V                                                77.6 uA   45.9 uA   102.3 uA
+   Drive at 7.2 V, drawn chain (pump_drive)                      74.5 uA   37.3 uA   95.8 uA
+   Skip duty at 20 uA                                            0.28      0.50      0.21
+   Supply current at 20 uA                                       266 uA    303 uA    260 uA
+   Supply current at 20 uA, extracted                            256 uA    293 uA    272 uA
+   Agreement with the transistors              within 10 %       4.0 %     3.3 %     4.3 %
+   Efficiency at 20 uA                                           31.3 %    30.6 %    29.1 %
+   Packet at 7.5 V                                               37 mV     21 mV     49 mV
+   Ripple at 20 uA, noise estimate included                      83 mV     73 mV     93 mV
    ==========================================  ================  ========  ========  ========
 
+   The model reads the drive at 7.2 V 4 %, 23 % and 7 % over that of the
+   drawn chain in the pump_drive bench at tt, ss_cold and ff_hot. Its
+   stage fixtures hold their stages near 4 V, not at the levels of the
+   last stages and the output stage, and the cause of the difference at
+   ss_cold was not traced further. The supply current, which the model is
+   held to, rests mostly on the pumped charge and agrees within 4.3 %.
    The headroom over the supply and temperature grid is in section 7.4.
 
 5.6 Noise
    ngspice has no periodic noise analysis and its devices are silent in
    transient, so the noise of the regulation loop is an estimate from
-   .noise at the regulation level. The divider, the comparator's front end
-   and the reference's 10 kOhm and 1 pF are referred to VHV over the front
-   end's own noise bandwidth of about 30 MHz (design note 2.12). The model
+   .noise at the regulation level, 7.5 V, and at 7.52 V at ff_hot, where
+   the comparator settled balanced at 7.5 V. The divider, the comparator's
+   front end and the reference's 10 kOhm and 1 pF are referred to VHV over
+   the front end's own noise bandwidth of about 30 MHz (design note 2.12).
+   The model
    adds six times the rms figure to its ripple and three times it to each
    side of its window. The table below gives the rms estimate at VHV.
 
    ==========================================  ========  ========  ========
    Figure                                      tt        ss_cold   ff_hot
    ==========================================  ========  ========  ========
-   Total noise at VHV, rms (estimate)          @NOISE@
+   Total noise at VHV, rms (estimate)          1.22 mV   1.07 mV   1.61 mV
    ==========================================  ========  ========  ========
 
 6 Timing
@@ -242,10 +251,10 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ===============
    Run                                         Result
    ==========================================  ===============
-   Testbench, RTL, 654369 checks               @LOGICRTL@
-   Testbench, gate netlist, 654369 checks      @LOGICGATE@
-   Reset test, RTL, 840 samples                @RESETRTL@
-   Reset test, gate netlist, 840 samples       @RESETGATE@
+   Testbench, RTL, 654369 checks               0 failures
+   Testbench, gate netlist, 654369 checks      0 failures
+   Reset test, RTL, 840 samples                0 unknown
+   Reset test, gate netlist, 840 samples       0 unknown
    ==========================================  ===============
 
 6.2 Logic after the flow
@@ -259,11 +268,11 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  ==========
    Figure                                      Limit             Value
    ==========================================  ================  ==========
-   Routing, antenna and DRC violations         none              @VIOL@
-   Setup slack, slow corner                    at least 0 ns     @SSS@
-   Hold slack, slow corner                     at least 0 ns     @HSS@
-   Setup slack, fast corner                    at least 0 ns     @SSF@
-   Hold slack, fast corner                     at least 0 ns     @HSF@
+   Routing, antenna and DRC violations         none              0
+   Setup slack, slow corner                    at least 0 ns     3.497 ns
+   Hold slack, slow corner                     at least 0 ns     0.947 ns
+   Setup slack, fast corner                    at least 0 ns     4.572 ns
+   Hold slack, fast corner                     at least 0 ns     0.258 ns
    ==========================================  ================  ==========
 
    Both setup figures are set by the 5 ns bound on the asynchronous inputs
