@@ -115,6 +115,12 @@ At 215 CPU minutes a 2-core machine would need about 110 minutes of its
 120. A 25 us whole-circuit run still takes more than its 3 CPU minutes.
 Both stand open in `signoff/pending` as cpu_budget.
 
+`signoff run --release` was run on both configurations on 2026-12-21, on
+commit 51b5c4d. pump ends in SIGNOFF PASS. metboost ends in SIGNOFF FAIL on
+its one open row, thin_oxide, because a release admits a row out of reach
+only with an out_of_reach entry in the locked limits. Its three recorded
+attempts are design notes 1.8, 1.15, 2.11 and 3.9.
+
 ![Regulation at tt](doc/regulation_tt.png)
 
 The plot shows the typical regulation run at 20 uA (`make regulation`, same
