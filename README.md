@@ -119,7 +119,7 @@ Both stand open in `signoff/pending` as cpu_budget.
 commit 51b5c4d. pump ends in SIGNOFF PASS. metboost ends in SIGNOFF FAIL on
 its one open row, thin_oxide, because a release admits a row out of reach
 only with an out_of_reach entry in the locked limits. Its three recorded
-attempts are design notes 1.8, 1.15, 2.11 and 3.9.
+attempts are in design notes 1.8, 1.15, and 2.11 with 3.9.
 
 ![Regulation at tt](doc/regulation_tt.png)
 
