@@ -202,9 +202,10 @@ en at power-up                     low, or dis high, once VDD is valid
 
    The model reads the drive at 7.2 V 4 %, 23 % and 7 % over that of the
    drawn chain in the pump_drive bench at tt, ss_cold and ff_hot. Its
-   stage fixtures hold their stages near 4 V, not at the levels of the
-   last stages and the output stage, and the cause of the difference at
-   ss_cold was not traced further. The supply current, which the model is
+   stage fixtures hold their stages near 4 V, but fixtures at 6 V gave
+   45.5 against 45.9 uA at ss_cold (``signoff sim``, 2026-12-21), so their
+   level is not the cause, and the difference at ss_cold was not traced
+   further. The supply current, which the model is
    held to, rests mostly on the pumped charge and agrees within 4.3 %.
    The headroom over the supply and temperature grid is in section 7.4.
 
