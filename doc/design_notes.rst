@@ -870,20 +870,23 @@ showed them.
    budget is 200 CPU minutes, a clean-clone run of commit 872299a took
    1994 s and 13176 CPU-s (33.2 minutes and 220 CPU minutes), and one of
    commit dfdcb6f, with the two configurations run at once, took 1874 s
-   and 12924 CPU-s (31.2 minutes and 215 CPU minutes). The new benches
+   and 12924 CPU-s (31.2 minutes and 215 CPU minutes). A run of commit
+   1c5ffc0, which differs from it only in documents, took 2027 s and
+   14338 CPU-s (33.8 minutes and 239 CPU minutes) with the same figures.
+   The new benches
    account for about 13 CPU minutes (model 440 s, flow 151 s, model_stage
    54 s, logic 11 s and the faults 24 s of wall time at eight runs to
    eight cores). The rest came from the same decks running slower, as the
    table below shows for the mean wall time of a run.
 
-   ==========  =======  =======  =======
-   Bench       ee06725  5965f43  dfdcb6f
-   ==========  =======  =======  =======
-   regulation  213 s    228 s    250 s
-   startup     305 s    395 s    400 s
-   stress      292 s    337 s    498 s
-   powerdown   92 s     135 s    121 s
-   ==========  =======  =======  =======
+   ==========  =======  =======  =======  =======
+   Bench       ee06725  5965f43  dfdcb6f  1c5ffc0
+   ==========  =======  =======  =======  =======
+   regulation  213 s    228 s    250 s    282 s
+   startup     305 s    395 s    400 s    458 s
+   stress      292 s    337 s    498 s    487 s
+   powerdown   92 s     135 s    121 s    147 s
+   ==========  =======  =======  =======  =======
 
 5 Logic flow
 ============

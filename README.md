@@ -103,16 +103,18 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 | Setup and hold slack, slow corner (ss_n40C_1v60, 5 % derate) | at least 0 ns | 3.497 and 0.947 ns |
 | Setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 4.572 and 0.258 ns |
 
-A clean-clone `.ci/run` of commit dfdcb6f, with an empty HOME and nothing
-else running, took 31.2 minutes on 8 cores and 215 CPU minutes, against 30
-minutes and 200 CPU minutes with the model and the flow. An earlier run of
-commit 872299a, with the two configurations run one after the other, took
-33.2 minutes and 220 CPU minutes. The model, logic and flow benches and the
-two new faults add about 13 CPU minutes. The rest of the rise over the runs
-of the day before (155 to 187 CPU minutes) came from the same regulation
-decks, which took 213 to 250 s a run on average across those five runs.
-At 215 CPU minutes a 2-core machine would need about 110 minutes of its
-120. A 25 us whole-circuit run still takes more than its 3 CPU minutes.
+Clean-clone `.ci/run`s of commits dfdcb6f and 1c5ffc0 (the second differs
+only in documents), with an empty HOME and nothing else running, took 31.2
+and 33.8 minutes on 8 cores and 215 and 239 CPU minutes, against 30
+minutes and 200 CPU minutes with the model and the flow, and gave the same
+figures. An earlier run of commit 872299a, with the two configurations run
+one after the other, took 33.2 minutes and 220 CPU minutes. The model,
+logic and flow benches and the two new faults add about 13 CPU minutes.
+The rest of the rise over the runs of the day before (155 to 187 CPU
+minutes) came from the same regulation decks, which took from 213 to 282 s
+a run on average across those six runs. At 215 to 239 CPU minutes a
+2-core machine would need about 110 to 120 minutes of its 120. A 25 us
+whole-circuit run still takes more than its 3 CPU minutes.
 Both stand open in `signoff/pending` as cpu_budget.
 
 `signoff run --release` was run on both configurations on 2026-12-21, on
