@@ -933,8 +933,8 @@ showed them.
    and the pull of one phase on another through the fixtures both count
    as positive current that never came from VDD. The generator now drives
    plain capacitors in place of the chain, so its loads take exactly C
-   times the swing, and the fixtures get its phases through unit buffers.
-   The drivers' own charge then reads 2.5 pC a cycle at tt.
+   times the swing, and a second generator clocks the fixtures. The
+   drivers' own charge then reads 2.6 pC a cycle at tt.
 
 6.2 Stage resistance under 1/(f Cs)
    With one and with two stages ahead of the output stage, the stage
@@ -968,9 +968,12 @@ showed them.
 
 6.5 A stage deck of two CPU minutes
    The first stage deck took 115 s at tt. Its 0.1 ns largest step was not
-   the cost. A second generator for the fixtures and the fixtures' own
-   edges were, so the fixtures now take the generator's phases through
-   unit buffers. With KLU and a 1 us run the deck takes 32 s.
+   the cost, and with KLU, the clock's own 5 ns step and a 1 us run it took
+   32 s. For a while the fixtures took the generator's phases through unit
+   buffers to save the second generator, but those are ideal amplifiers
+   between two of the IP's blocks, so the second generator is back, with
+   kit units standing in for the part of the chain that the fixtures do
+   not carry. The deck then takes 33 s at tt.
 
 6.6 Agreement with the transistors
    The model's supply current at 20 uA is compared with a 5.1 us run of

@@ -23,13 +23,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from metboost import measure, model  # noqa: E402
+from metboost import measure, model, post  # noqa: E402
 from metboost.benchdata import read_table  # noqa: E402
 from metboost.measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LOADS_OHM = (1.5e6, 750e3, 375e3, 250e3)
-WINDOW_S = (3e-6, 13e-6)
 
 
 def startup(runs, output):
@@ -62,7 +61,7 @@ def transistor_points(runs):
         t = cols["time"]
         t_en = measure.crossing(t, cols["v(en)"], 0.5 * cols["v(vdd)"].max(),
                                 rising=True)
-        start, stop = t_en + WINDOW_S[0], t_en + WINDOW_S[1]
+        start, stop = t_en + post.WINDOW_START_S, t_en + post.WINDOW_STOP_S
         loads.append(measure.time_mean(t, cols["i(viload)"], start, stop))
         idd.append(measure.time_mean(t, cols["i(vidd)"], start, stop))
         efficiency.append(measure.efficiency_pct(

@@ -145,13 +145,6 @@ def swing(t, x, start, stop, share=0.1, step=0.05e-9):
     return float(high - low)
 
 
-def positive_charge(t, current, start, stop):
-    """Charge of the positive part of a current over [start, stop]."""
-    t, current = _checked(t, current)
-    tw, iw = _window(t, current, start, stop)
-    return float(np.trapezoid(np.clip(iw, 0.0, None), tw))
-
-
 # ------------------------------------------------------------ bench figures
 
 def regulation_error_pct(vhv_max, vhv_min, target=7.5):
@@ -216,3 +209,12 @@ def finite(value, name):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     return value
+
+
+def print_figures(figures):
+    """Print each figure as `name = value`, all of them finite or none."""
+    for name, value in figures.items():
+        finite(value, name)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+

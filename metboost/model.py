@@ -28,7 +28,7 @@ the logic's own current, about 2 uA in the plan, is left out.
 
 import json
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
@@ -72,7 +72,6 @@ class Pump:
     delay: float = 30e-9            # comparator delay, s
     c_out: float = OUTPUT_CAP_F
     noise_vhv: float = 0.0          # rms at VHV, V (estimate)
-    notes: list = field(default_factory=list)
 
     def __post_init__(self):
         self.cs = np.atleast_1d(np.asarray(self.cs, dtype=float))

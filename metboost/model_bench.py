@@ -153,7 +153,7 @@ STAGE_FIGURES = ("i_cs_single", "i_cs_pair", "i_node_single", "i_node_pair",
                  "i_discharge", "want_high", "want_low")
 
 
-def stage_params(corner, strays, wires):
+def stage_params(strays, wires):
     params = {"vbase": BASE_V, "vhv_static": STATIC_VHV, "vhv_over": OVER_VHV,
               "cload_pump": LOAD_PUMP_F, "cload_boost": LOAD_BOOST_F,
               "k1_a": ONE_STAGE_K[0], "k1_b": ONE_STAGE_K[1],
@@ -344,22 +344,14 @@ def stage_run(corner):
     if strays["count"] == 0:
         raise MeasureError("pump_chain carries no extracted capacitors")
     wires = top_wire_estimates()
-    params = stage_params(corner, strays, wires)
+    params = stage_params(strays, wires)
     log = spice.run(corner, "stage", STAGE_DECK.read_text(), params)
     stage = read_stage(corner.folder, log, corner.vdd, params)
-    process = corner_process()
-    pump, parts = build_pump(stage, strays, wires, corner.vdd, process)
+    pump, parts = build_pump(stage, strays, wires, corner.vdd,
+                             corner.process)
     pump.noise_vhv = noise.figures(corner)["noise_total_vhv_uv"] * 1e-6
     model.save(pump, corner.folder / "pump.json")
     return stage, pump, parts
-
-
-def corner_process():
-    import os
-    try:
-        return os.environ["SIGNOFF_PROCESS"]
-    except KeyError as error:
-        raise MeasureError("SIGNOFF_PROCESS is not set") from error
 
 
 # ------------------------------------------------------------ transistors
@@ -381,12 +373,6 @@ def transistor_idd(corner):
 
 
 # ------------------------------------------------------------ command line
-def report(figures):
-    for name, value in figures.items():
-        measure.finite(value, name)
-        print(f"{name} = {value:.6g}")
-
-
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("stage", "agreement"):
         print(__doc__, file=sys.stderr)
@@ -413,15 +399,13 @@ def main(argv):
         if argv[1] == "agreement":
             measured = transistor_idd(corner)
             figures.update(measured)
-            idd_model = model.Pump.supply_current(pump, model.LOAD_A)
             figures["idd_error_pct"] = abs(
-                idd_model * 1e6 - measured["idd_transistor_ua"]) \
+                figures["idd_model_ua"] - measured["idd_transistor_ua"]) \
                 / measured["idd_transistor_ua"] * 100
-        model.finite(figures)
+        measure.print_figures(figures)
     except (MeasureError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    report(figures)
     return 0
 
 

@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from metboost import spice
-from metboost.measure import MeasureError
+from metboost.measure import MeasureError, print_figures
 
 BODY = Path(__file__).resolve().parent.parent / "benches" / "model" / "noise.sp"
 
@@ -235,12 +235,10 @@ def figures(corner):
 
 def main():
     try:
-        result = figures(spice.Corner())
+        print_figures(figures(spice.Corner()))
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -99,14 +99,10 @@ def main(argv):
         print("post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](folder)
-        for name, value in figures.items():
-            measure.finite(value, name)
+        measure.print_figures(BENCHES[argv[1]](folder))
     except MeasureError as error:
         print(f"post: {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

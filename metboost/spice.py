@@ -35,6 +35,7 @@ class Corner:
         environ = os.environ if environ is None else environ
         try:
             self.name = environ["SIGNOFF_CORNER"]
+            self.process = environ["SIGNOFF_PROCESS"]
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.temp = float(environ["SIGNOFF_TEMP"])
             self.header = Path(environ["SIGNOFF_HEADER"])

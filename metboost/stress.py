@@ -25,7 +25,7 @@ import os
 import re
 import sys
 
-from metboost.measure import MeasureError
+from metboost.measure import MeasureError, print_figures
 
 MOS = re.compile(r"^sky130_fd_pr__([np])fet_\w+$")
 THIN = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_\w+)?$|^sky130_fd_sc_")
@@ -267,11 +267,10 @@ def main(argv):
             return 2
         try:
             values, worst = figures(read_items(os.path.join(folder, ITEMS)))
+            print_figures(values)
         except MeasureError as error:
             print(f"stress: {error}", file=sys.stderr)
             return 1
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}")
         for name, where in worst.items():
             print(f"worst {name.removesuffix('_v')} at {where}")
         return 0

@@ -114,15 +114,6 @@ def test_cycle_mean_takes_whole_cycles_only():
         measure.cycle_mean(t, current, reference, 0.3e-6, 2.2e-6)
 
 
-def test_positive_charge_counts_one_sign():
-    t = np.linspace(0, 1.0, 1001)
-    current = np.where(t < 0.5, 2.0, -3.0)
-    assert measure.positive_charge(t, current, 0, 1.0) == \
-        pytest.approx(1.0, abs=2e-3)
-    assert measure.positive_charge(t, -current, 0, 1.0) == \
-        pytest.approx(1.5, abs=4e-3)
-
-
 def test_swing_ignores_edge_overshoot():
     t = np.linspace(0, 1e-6, 20001)
     square = np.where((t % 50e-9) < 20e-9, 1.8, 0.0)
@@ -247,7 +238,7 @@ def test_a_comparator_that_never_switches_fails(tmp_path):
 
 def test_a_saved_pump_reads_back_the_same(tmp_path):
     pump = model.Pump(vdd=1.8, cs=np.full(8, 3.5e-12), cb=np.full(8, 2e-13),
-                      vt_out=0.3, q_cycle=12e-12, notes=["typical"])
+                      vt_out=0.3, q_cycle=12e-12)
     model.save(pump, tmp_path / "pump.json")
     again = model.load(tmp_path / "pump.json")
     assert again.supply_current(20e-6) == pytest.approx(

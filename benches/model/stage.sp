@@ -3,40 +3,50 @@
 * Single-stage benches that feed the pump model
 *-----------------------------------------------------------------------
 * The runner places this body under the corner's models and the cells.
-* Every fixture below shares one real clock generator, so the transfer
-* duty and edges are those of the pump. The drawn chain is extracted
+* Every fixture below is clocked by a real clock generator under the
+* chain's load, so the transfer duty and edges are those of the pump. The drawn chain is extracted
 * flat, so the stages come from their schematics.
 .include spice/pump_stage.spice
 .include spice/pump_stage_single.spice
 .include spice/pump_output.spice
 
-* ------------------------------------------------------------ clock generator
-* The generator runs at the full 20 MHz from a clock through the output
-* resistance of a logic gate, as in the clock_phases bench. The skip flops
-* are left out, because with want held high they passed only six of eight
-* clock edges at tt, 1.98 V and 27 C in this deck, which was not traced
-* further, and the logic's own current is not part of the model. The generator
-* drives capacitors in place of the chain, so the charge its loads take is
-* exactly C times the swing and the rest of its supply charge is the
-* drivers' own. Each pump phase drives eight pump capacitors and each
-* boost phase nine boost stacks. The extracted strays of the phase nets
-* and the top cell's wire estimates are added by the runner.
-vdrv     vdrv     0        {vdd}
+* ------------------------------------------------------------ clock generators
+* Two copies of the generator run at the full 20 MHz from one clock
+* through the output resistance of a logic gate, as in the clock_phases
+* bench. The skip flops are left out, because with want held high they
+* passed only six of eight clock edges at tt, 1.98 V and 27 C in this
+* deck, which was not traced further, and the logic's own current is not
+* part of the model.
 vclk     clksrc   0        pulse(0 {vdd} 100n 1n 1n 24n 50n)
 rclk     clksrc   pclk     3k
 vpark    park     0        0
+
+* The first generator drives plain capacitors in place of the chain, so
+* the charge its loads take is exactly C times the swing and the rest of
+* its supply charge is the drivers' own. Each pump phase drives eight pump
+* capacitors and each boost phase nine boost stacks. The extracted strays
+* of the phase nets and the top cell's wire estimates are added by the
+* runner.
+vdrv     vdrv     0        {vdd}
 xclock   pclk park ld1 ld2 ld3 ld4 vdrv 0                             clock_gen
 cld1     ld1      0        {cload_pump + cph1_ext}
 cld2     ld2      0        {cload_pump + cph2_ext}
 cld3     ld3      0        {cload_boost + cph3_ext}
 cld4     ld4      0        {cload_boost + cph4_ext}
 
-* The fixtures take the generator's own phases through unit buffers, so
-* they see its edges and gaps without loading it twice.
-eph1     ph1      0        ld1      0        1
-eph2     ph2      0        ld2      0        1
-eph3     ph3      0        ld3      0        1
-eph4     ph4      0        ld4      0        1
+* The second drives the stage fixtures below. Kit units with the far
+* plate on ground stand in for the pump capacitors and boost stacks of the
+* chain that the fixtures do not carry (6, 4, 5 and 3 on ph1 to ph4).
+vfix     vfix     0        {vdd}
+xclockf  pclk park ph1 ph2 ph3 ph4 vfix 0                             clock_gen
+xfp1     ph1      0        sky130_fd_pr__cap_mim_m3_1 w=29.37 l=29.37 m=6
+xfp2     ph2      0        sky130_fd_pr__cap_mim_m3_1 w=29.37 l=29.37 m=4
+xfb3     ph3      0        sky130_fd_pr__cap_mim_m3_1 w=5.29  l=5.29  m=5
+xfb4     ph4      0        sky130_fd_pr__cap_mim_m3_1 w=5.29  l=5.29  m=3
+cfh1     ph1      0        {cph1_ext}
+cfh2     ph2      0        {cph2_ext}
+cfh3     ph3      0        {cph3_ext}
+cfh4     ph4      0        {cph4_ext}
 
 * ------------------------------------------------------------ stage supply
 vst      vst      0        {vdd}
@@ -118,9 +128,8 @@ cwantx   wantx    0        10f
 
 * ------------------------------------------------------------ charge meters
 * Each meter integrates a current on 1 nF, so its voltage is the charge in
-* nC. The mean of the sampled current would miss the backward-Euler step
-* that follows each clock breakpoint, which cost a sixth of the supply
-* charge at some corners. The boost meters take the positive part only.
+* nC as the simulator's own integration gives it, whatever the steps that
+* the waveform file holds. The boost meters take the positive part only.
 fqdrv    0        qdrv     vdrv     -1
 fqd1o    0        qd1o     vd1o     1
 fqd2o    0        qd2o     vd2o     1
