@@ -24,7 +24,7 @@ the kit's devices, and the control logic is SystemVerilog mapped to
 sky130_fd_sc_hd. The pump chain is drawn, in 107,790 um2.
 
 Unless a table says otherwise, each figure below comes from the clean-clone
-CI run of commit dfdcb6f (``make test``, 2026-12-21), and is one of three
+CI run of commit 66a61d6 (``make test``, 2026-12-21), and is one of three
 kinds:
 
 * extracted: the whole circuit with the pump chain extracted from its
@@ -188,25 +188,26 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  ========  ========  ========
    Pump capacitance a stage, both chains                         3.63 pF   3.23 pF   4.05 pF
    Stray capacitance a pump node, both chains                    292 fF    278 fF    307 fF
-   Open-loop VHV at 31 uA                      over 7.2 V        11.65 V   8.63 V    13.44 V
-   Drive at 7.2 V                                                77.6 uA   45.9 uA   102.3 uA
+   Open-loop VHV at 31 uA                      over 7.2 V        11.69 V   8.73 V    13.43 V
+   Drive at 7.2 V                                                77.7 uA   46.6 uA   102.2 uA
    Drive at 7.2 V, drawn chain (pump_drive)                      74.5 uA   37.3 uA   95.8 uA
-   Skip duty at 20 uA                                            0.28      0.50      0.21
-   Supply current at 20 uA                                       266 uA    303 uA    260 uA
+   Skip duty at 20 uA                                            0.28      0.49      0.21
+   Supply current at 20 uA                                       267 uA    304 uA    260 uA
    Supply current at 20 uA, extracted                            256 uA    293 uA    272 uA
-   Agreement with the transistors              within 10 %       4.0 %     3.3 %     4.3 %
-   Efficiency at 20 uA                                           31.3 %    30.6 %    29.1 %
-   Packet at 7.5 V                                               37 mV     21 mV     49 mV
+   Agreement with the transistors              within 10 %       4.4 %     3.7 %     4.4 %
+   Efficiency at 20 uA                                           31.2 %    30.5 %    29.2 %
+   Packet at 7.5 V                                               37 mV     22 mV     49 mV
    Ripple at 20 uA, noise estimate included                      83 mV     73 mV     93 mV
    ==========================================  ================  ========  ========  ========
 
-   The model reads the drive at 7.2 V 4 %, 23 % and 7 % over that of the
+   The model reads the drive at 7.2 V 4 %, 25 % and 7 % over that of the
    drawn chain in the pump_drive bench at tt, ss_cold and ff_hot. Its
    stage fixtures hold their stages near 4 V, but fixtures at 6 V gave
-   45.5 against 45.9 uA at ss_cold (``signoff sim``, 2026-12-21), so their
+   45.5 against 45.9 uA at ss_cold in an earlier version of the deck
+   (``signoff sim``, 2026-12-21), so their
    level is not the cause, and the difference at ss_cold was not traced
    further. The supply current, which the model is
-   held to, rests mostly on the pumped charge and agrees within 4.3 %.
+   held to, rests mostly on the pumped charge and agrees within 4.4 %.
    The headroom over the supply and temperature grid is in section 7.4.
 
 5.6 Noise

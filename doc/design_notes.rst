@@ -872,7 +872,10 @@ showed them.
    commit dfdcb6f, with the two configurations run at once, took 1874 s
    and 12924 CPU-s (31.2 minutes and 215 CPU minutes). A run of commit
    1c5ffc0, which differs from it only in documents, took 2027 s and
-   14338 CPU-s (33.8 minutes and 239 CPU minutes) with the same figures.
+   14338 CPU-s (33.8 minutes and 239 CPU minutes) with the same figures,
+   and one of commit 66a61d6, whose stage deck clocks its fixtures from a
+   second generator, took 2259 s and 15496 CPU-s (37.7 minutes and 258 CPU
+   minutes).
    The new benches
    account for about 13 CPU minutes (model 440 s, flow 151 s, model_stage
    54 s, logic 11 s and the faults 24 s of wall time at eight runs to

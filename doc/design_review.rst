@@ -113,8 +113,9 @@ The findings of the first review are listed in the table below.
        447 s, as the wall time of each run with eight runs sharing eight
        cores, so a 25 us run still costs more than 3 CPU minutes. With the
        model, logic and flow benches, against 30 minutes and 200 CPU
-       minutes, clean-clone runs of commits 872299a, dfdcb6f and 1c5ffc0
-       took 33.2, 31.2 and 33.8 minutes and 220, 215 and 239 CPU minutes.
+       minutes, clean-clone runs of commits 872299a, dfdcb6f, 1c5ffc0 and
+       66a61d6 took 33.2, 31.2, 33.8 and 37.7 minutes and 220, 215, 239 and
+       258 CPU minutes.
        Listed in signoff/pending as cpu_budget.
 
 2 Second review
@@ -303,8 +304,8 @@ was done about them are listed in the table below.
        points and matches the drained runs within 1 mV and 1.6 % (design
        note 4.9). A clock without breakpoints and looser vntol and abstol
        were tried and rejected (design note 4.10). CI took 27 to 29
-       minutes on 8 cores and 155 to 187 CPU minutes, and 31 to 34
-       minutes and 215 to 239 CPU minutes with the model, logic and flow.
+       minutes on 8 cores and 155 to 187 CPU minutes, and 31 to 38
+       minutes and 215 to 258 CPU minutes with the model, logic and flow.
      - R8 above; open item cpu_budget for the 3-minute run.
    * - T5
      - At ss, -40 C and 1.98 V the pg pull-down of the discharge stage

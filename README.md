@@ -32,7 +32,7 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from
-the clean-clone `make test` run of commit dfdcb6f on 2026-12-21 (signoff
+the clean-clone `make test` run of commit 66a61d6 on 2026-12-21 (signoff
 1.6c). The datasheet, `doc/datasheet.rst`, gives the same figures with the
 blocks' own and the model's. The pump chain is
 the netlist extracted from its layout. Every other block is simulated from
@@ -86,8 +86,8 @@ The model (`metboost/model.py`) takes its pump capacitance, strays,
 transfer resistance and thresholds from single-stage benches at each
 corner and the strays of the drawn chain from its extraction, and adds a
 noise estimate from `.noise`. Its supply current at 20 uA agrees with a
-short regulation run of the whole circuit in the same bench within 4.3 %
-at every corner (4.0 %, 3.3 % and 4.3 % at tt, ss_cold and ff_hot). The
+short regulation run of the whole circuit in the same bench within 4.4 %
+at every corner (4.4 %, 3.7 % and 4.4 % at tt, ss_cold and ff_hot). The
 logic's own testbench and reset test run in Icarus on the RTL and the gate
 netlist with no failure and no unknown output, and the kit's stock OpenROAD flow routes it with no violation. The
 planted faults of the model (a boost pair on the pump pin) and of the logic
@@ -95,26 +95,28 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 
 | Row | Limit | Value |
 |-----|-------|-------|
-| Model against transistors, supply current at 20 uA (model bench) | within 10 % | 4.0 %, 3.3 %, 4.3 % at tt, ss_cold, ff_hot |
-| Model open-loop VHV at 31 uA over 7.2 V (own row) | at least 0 V | 4.45 V, 1.43 V, 6.24 V at tt, ss_cold, ff_hot |
+| Model against transistors, supply current at 20 uA (model bench) | within 10 % | 4.4 %, 3.7 %, 4.4 % at tt, ss_cold, ff_hot |
+| Model open-loop VHV at 31 uA over 7.2 V (own row) | at least 0 V | 4.49 V, 1.53 V, 6.23 V at tt, ss_cold, ff_hot |
 | Logic testbench failures, RTL and gate netlist | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
 | Routing, antenna and DRC violations after the flow | 0 | 0 |
 | Setup and hold slack, slow corner (ss_n40C_1v60, 5 % derate) | at least 0 ns | 3.497 and 0.947 ns |
 | Setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 4.572 and 0.258 ns |
 
-Clean-clone `.ci/run`s of commits dfdcb6f and 1c5ffc0 (the second differs
-only in documents), with an empty HOME and nothing else running, took 31.2
-and 33.8 minutes on 8 cores and 215 and 239 CPU minutes, against 30
-minutes and 200 CPU minutes with the model and the flow, and gave the same
-figures. An earlier run of commit 872299a, with the two configurations run
-one after the other, took 33.2 minutes and 220 CPU minutes. The model,
-logic and flow benches and the two new faults add about 13 CPU minutes.
-The rest of the rise over the runs of the day before (155 to 187 CPU
-minutes) came from the same regulation decks, which took from 213 to 282 s
-a run on average across those six runs. At 215 to 239 CPU minutes a
-2-core machine would need about 110 to 120 minutes of its 120. A 25 us
-whole-circuit run still takes more than its 3 CPU minutes.
+Clean-clone `.ci/run`s of commits dfdcb6f, 1c5ffc0 and 66a61d6, with an
+empty HOME and nothing else running, took 31.2, 33.8 and 37.7 minutes on
+8 cores and 215, 239 and 258 CPU minutes, against 30 minutes and 200 CPU
+minutes with the model and the flow. All three gave the same figures but
+for the model's, which moved by under 1 % when the last one clocked the
+stage fixtures from a second clock generator. An earlier run of commit
+872299a, with the two configurations run one after the other, took 33.2
+minutes and 220 CPU minutes. The model, logic and flow benches and the two
+new faults add about 13 CPU minutes. The rest of the rise over the runs of
+the day before (155 to 187 CPU minutes) came from the same regulation
+decks, which took from 213 to 282 s a run on average across those runs,
+later runs slower. At 258 CPU minutes a 2-core machine would need about
+130 minutes, more than its 120. A 25 us whole-circuit run still takes more
+than its 3 CPU minutes.
 Both stand open in `signoff/pending` as cpu_budget.
 
 `signoff run --release` was run on both configurations on 2026-12-21, on
