@@ -882,14 +882,14 @@ showed them.
    eight cores). The rest came from the same decks running slower, as the
    table below shows for the mean wall time of a run.
 
-   ==========  =======  =======  =======  =======
-   Bench       ee06725  5965f43  dfdcb6f  1c5ffc0
-   ==========  =======  =======  =======  =======
-   regulation  213 s    228 s    250 s    282 s
-   startup     305 s    395 s    400 s    458 s
-   stress      292 s    337 s    498 s    487 s
-   powerdown   92 s     135 s    121 s    147 s
-   ==========  =======  =======  =======  =======
+   ==========  =======  =======  =======  =======  =======
+   Bench       ee06725  5965f43  dfdcb6f  1c5ffc0  66a61d6
+   ==========  =======  =======  =======  =======  =======
+   regulation  213 s    228 s    250 s    282 s    307 s
+   startup     305 s    395 s    400 s    458 s    479 s
+   stress      292 s    337 s    498 s    487 s    526 s
+   powerdown   92 s     135 s    121 s    147 s    147 s
+   ==========  =======  =======  =======  =======  =======
 
 5 Logic flow
 ============

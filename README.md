@@ -113,7 +113,7 @@ stage fixtures from a second clock generator. An earlier run of commit
 minutes and 220 CPU minutes. The model, logic and flow benches and the two
 new faults add about 13 CPU minutes. The rest of the rise over the runs of
 the day before (155 to 187 CPU minutes) came from the same regulation
-decks, which took from 213 to 282 s a run on average across those runs,
+decks, which took from 213 to 307 s a run on average across those runs,
 later runs slower. At 258 CPU minutes a 2-core machine would need about
 130 minutes, more than its 120. A 25 us whole-circuit run still takes more
 than its 3 CPU minutes.
