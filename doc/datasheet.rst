@@ -377,6 +377,7 @@ run.
   and then, which reads the ripple high.
 * The divider tap lag misses its own 20 ns at five of the six crossings of
   the operating ranges.
-* A 25 us whole-circuit run takes more than its 3 CPU minutes, and the CPU
-  time of CI is close to its budget.
+* A 25 us whole-circuit run takes 614 CPU-s at ss_cold against its 3 CPU
+  minutes (metboost design notes, section 4.12), and CI takes more CPU
+  time than its budget.
 * With en high from power-up, no flop is cleared (section 8.3).

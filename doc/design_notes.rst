@@ -891,6 +891,57 @@ showed them.
    powerdown   92 s     135 s    121 s    147 s    147 s
    ==========  =======  =======  =======  =======  =======
 
+4.12 A 25 us run measured at ss_cold
+   The plan's budget of 3 CPU minutes for a 25 us whole-circuit run, to be
+   measured on the first ss_cold run (metboost architecture, section 4.7),
+   was measured on commit 0c3b086 with scratch copies of the regulation
+   deck of ``signoff sim`` at 20 uA, lengthened to 25.5 us (25 us after
+   enable, with the held start of note 4.9), with ngspice's own counters
+   (``.option acct`` and ``rusage all``). The two long runs ran at the same
+   time on the 8 cores with one other run beside them.
+
+   ==========================  ==========  ==========  ========  ========  ===========  =======
+   Run                         CPU         Iterations  Accepted  Rejected  Device load  Factor
+                                                       steps     steps     time         time
+   ==========================  ==========  ==========  ========  ========  ===========  =======
+   tt, 13.6 us (CI length)     250 s       120221      17562     5073      187 s        30 s
+   tt, 25.5 us                 379 s       215879      31527     8662      284 s        46 s
+   ss_cold, 25.5 us            614 s       325920      42952     15721     467 s        72 s
+   ==========================  ==========  ==========  ========  ========  ===========  =======
+
+   The 25 us run takes 2.1 times its budget at tt and 3.4 times at
+   ss_cold. The same 13.6 us deck at ss_cold took 328 s through
+   ``signoff sim``, and at tt 311 s, against a mean of 183 s at tt in the
+   CI run of ee06725 (note 4.11), for the same 17562 steps that note 4.6
+   counted then, so the machine now runs the same work more slowly.
+
+   Three causes were ruled out. With ``itl4`` at 20, 40 and 100 instead
+   of 10 the tt run took exactly the same iterations and steps and gave
+   the same figures, so no step is rejected for want of Newton
+   convergence: every rejection is the truncation error test. With the
+   voltage coefficients of the kit's res_xhigh_po body taken out (a
+   scratch copy of the kit's resistor file, 4 us at tt) the run took 1 %
+   more iterations, so the behavioural divider and comparator resistors
+   do not slow Newton down. Leaving out signoff's compatibility mode
+   (``ngbehavior=hsa``) changed the iterations by 0.1 %.
+
+   What is left is the device load: 1768 equations, of which the kit's
+   body-resistance network (rbodymod 1 in every MOS model) adds three
+   internal nodes to each of the 313 MOS devices, and 1.3 to 1.4 ms of
+   device load an iteration, about 4.5 us a MOS, out of 1.9 ms in all.
+   At ss_cold, 3 CPU minutes buy about 96000 iterations, and the run
+   needs 326000. Even with no rejected step and two Newton iterations a
+   step, the fewest that ngspice takes, the 42952 accepted steps would
+   cost about 160 s.
+   The steps are set by the four breakpoints a clock period and by the
+   truncation tolerance, which the convergence study of note 4.6 fixed,
+   and looser settings read the ripple and the flops wrongly (notes 4.6,
+   4.8 and 4.10). The budget is therefore out of reach for this circuit on
+   this machine without trading accuracy, after the attempts of notes 4.1
+   (step, merged divider), 4.7 (three flops, bypass, charge tolerance), 4.9
+   (held start) and 4.10 (clock without breakpoints, vntol and abstol). It
+   stays open as cpu_budget.
+
 5 Logic flow
 ============
 

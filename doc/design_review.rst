@@ -115,7 +115,10 @@ The findings of the first review are listed in the table below.
        model, logic and flow benches, against 30 minutes and 200 CPU
        minutes, clean-clone runs of commits 872299a, dfdcb6f, 1c5ffc0 and
        66a61d6 took 33.2, 31.2, 33.8 and 37.7 minutes and 220, 215, 239 and
-       258 CPU minutes.
+       258 CPU minutes. A 25 us run at 20 uA, measured on commit 0c3b086
+       with ngspice's counters, took 614 CPU-s at ss_cold and 379 CPU-s at
+       tt, 3.4 and 2.1 times the 3 CPU minutes, and is out of reach
+       without trading accuracy (design note 4.12).
        Listed in signoff/pending as cpu_budget.
 
 2 Second review

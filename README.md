@@ -115,8 +115,11 @@ new faults add about 13 CPU minutes. The rest of the rise over the runs of
 the day before (155 to 187 CPU minutes) came from the same regulation
 decks, which took from 213 to 307 s a run on average across those runs,
 later runs slower. At 258 CPU minutes a 2-core machine would need about
-130 minutes, more than its 120. A 25 us whole-circuit run still takes more
-than its 3 CPU minutes.
+130 minutes, more than its 120. A 25 us whole-circuit run at 20 uA, measured
+on commit 0c3b086 with ngspice's own counters, takes 614 CPU-s at ss_cold and
+379 CPU-s at tt against its 3 CPU minutes, and no setting that keeps the
+convergence study's accuracy brings it under (metboost design notes, section
+4.12).
 Both stand open in `signoff/pending` as cpu_budget.
 
 `signoff run --release` was run on both configurations on 2026-12-21, on
