@@ -891,6 +891,19 @@ showed them.
    powerdown   92 s     135 s    121 s    147 s    147 s
    ==========  =======  =======  =======  =======  =======
 
+   A CI machine may have only two cores, so a clean-clone run of commit
+   fda89f9, which differs from 66a61d6 only in documents, was made on two
+   of the eight cores (``taskset -c 0,1``, so that signoff ran two
+   simulations at a time), with an empty HOME, CI set and nothing else
+   running. It exited 0 with the same figures, and took 6039 s and 11969
+   CPU-s, that is 100.7 minutes against 120 and 199.5 CPU minutes against
+   200. A regulation run averaged 239 s there, against 307 s with the
+   runs of both configurations sharing eight cores in the run of 66a61d6,
+   so the CPU time of the eight-core runs is raised by the sharing of the
+   cores' caches. The budget of the two-core machine therefore holds, by
+   half a CPU minute, while the eight-core runs miss both the 200 CPU
+   minutes and the 30 minutes that CI aims at.
+
 4.12 A 25 us run measured at ss_cold
    The plan's budget of 3 CPU minutes for a 25 us whole-circuit run, to be
    measured on the first ss_cold run (metboost architecture, section 4.7),
@@ -910,10 +923,12 @@ showed them.
    ==========================  ==========  ==========  ========  ========  ===========  =======
 
    The 25 us run takes 2.1 times its budget at tt and 3.4 times at
-   ss_cold. The same 13.6 us deck at ss_cold took 328 s through
-   ``signoff sim``, and at tt 311 s, against a mean of 183 s at tt in the
-   CI run of ee06725 (note 4.11), for the same 17562 steps that note 4.6
-   counted then, so the machine now runs the same work more slowly.
+   ss_cold. The 13.6 us deck took 250 s at tt alone on the machine, and
+   328 s at ss_cold through ``signoff sim`` with the two long runs beside
+   it, against means of 183 s at tt and 280 s at ss_cold with eight runs
+   sharing the cores in the CI run of ee06725 (note 4.11). Its 17562
+   accepted steps at tt are the 17566 time points that note 4.6 counted,
+   so the machine now runs the same work more slowly.
 
    Three causes were ruled out. With ``itl4`` at 20, 40 and 100 instead
    of 10 the tt run took exactly the same iterations and steps and gave

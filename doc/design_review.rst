@@ -118,7 +118,10 @@ The findings of the first review are listed in the table below.
        258 CPU minutes. A 25 us run at 20 uA, measured on commit 0c3b086
        with ngspice's counters, took 614 CPU-s at ss_cold and 379 CPU-s at
        tt, 3.4 and 2.1 times the 3 CPU minutes, and is out of reach
-       without trading accuracy (design note 4.12).
+       without trading accuracy (design note 4.12). On two cores, as a
+       small CI machine has, a clean-clone run of commit fda89f9 took
+       6039 s and 11969 CPU-s, 100.7 minutes and 199.5 CPU minutes,
+       within 120 minutes and 200 CPU minutes.
        Listed in signoff/pending as cpu_budget.
 
 2 Second review
@@ -309,6 +312,8 @@ was done about them are listed in the table below.
        were tried and rejected (design note 4.10). CI took 27 to 29
        minutes on 8 cores and 155 to 187 CPU minutes, and 31 to 38
        minutes and 215 to 258 CPU minutes with the model, logic and flow.
+       On two cores a clean-clone run took 100.7 minutes and 199.5 CPU
+       minutes (design note 4.11).
      - R8 above; open item cpu_budget for the 3-minute run.
    * - T5
      - At ss, -40 C and 1.98 V the pg pull-down of the discharge stage

@@ -103,24 +103,22 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 | Setup and hold slack, slow corner (ss_n40C_1v60, 5 % derate) | at least 0 ns | 3.497 and 0.947 ns |
 | Setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 4.572 and 0.258 ns |
 
-Clean-clone `.ci/run`s of commits dfdcb6f, 1c5ffc0 and 66a61d6, with an
-empty HOME and nothing else running, took 31.2, 33.8 and 37.7 minutes on
-8 cores and 215, 239 and 258 CPU minutes, against 30 minutes and 200 CPU
-minutes with the model and the flow. All three gave the same figures but
-for the model's, which moved by under 1 % when the last one clocked the
-stage fixtures from a second clock generator. An earlier run of commit
-872299a, with the two configurations run one after the other, took 33.2
-minutes and 220 CPU minutes. The model, logic and flow benches and the two
-new faults add about 13 CPU minutes. The rest of the rise over the runs of
-the day before (155 to 187 CPU minutes) came from the same regulation
-decks, which took from 213 to 307 s a run on average across those runs,
-later runs slower. At 258 CPU minutes a 2-core machine would need about
-130 minutes, more than its 120. A 25 us whole-circuit run at 20 uA, measured
+A clean-clone `.ci/run` of commit fda89f9 on two of the eight cores
+(`taskset -c 0,1`, as on a 2-core CI machine), with an empty HOME and
+nothing else running, exited 0 in 100.7 minutes and 199.5 CPU minutes,
+against 120 minutes and 200 CPU minutes with the model and the flow. On all
+8 cores, clean-clone runs of commits dfdcb6f, 1c5ffc0 and 66a61d6 took
+31.2, 33.8 and 37.7 minutes and 215, 239 and 258 CPU minutes, against the
+30 minutes that CI aims at, with the same figures but for the model's, which
+moved by under 1 % when the last one clocked the stage fixtures from a
+second clock generator. The same regulation deck averaged 307 s a run with
+eight runs at a time (66a61d6) and 239 s with two, so the 8-core runs spend
+more CPU time on the same work. A 25 us whole-circuit run at 20 uA, measured
 on commit 0c3b086 with ngspice's own counters, takes 614 CPU-s at ss_cold and
 379 CPU-s at tt against its 3 CPU minutes, and no setting that keeps the
 convergence study's accuracy brings it under (metboost design notes, section
-4.12).
-Both stand open in `signoff/pending` as cpu_budget.
+4.12). The 25 us run and the 8-core figures stand open in `signoff/pending`
+as cpu_budget.
 
 `signoff run --release` was run on both configurations on 2026-12-21, on
 commit 51b5c4d. pump ends in SIGNOFF PASS. metboost ends in SIGNOFF FAIL on
