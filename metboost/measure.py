@@ -217,4 +217,3 @@ def print_figures(figures):
         finite(value, name)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-

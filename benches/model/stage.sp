@@ -4,8 +4,8 @@
 *-----------------------------------------------------------------------
 * The runner places this body under the corner's models and the cells.
 * Every fixture below is clocked by a real clock generator under the
-* chain's load, so the transfer duty and edges are those of the pump. The drawn chain is extracted
-* flat, so the stages come from their schematics.
+* chain's load, so the transfer duty and edges are those of the pump. The
+* drawn chain is extracted flat, so the stages come from their schematics.
 .include spice/pump_stage.spice
 .include spice/pump_stage_single.spice
 .include spice/pump_output.spice
@@ -36,7 +36,10 @@ cld4     ld4      0        {cload_boost + cph4_ext}
 
 * The second drives the stage fixtures below. Kit units with the far
 * plate on ground stand in for the pump capacitors and boost stacks of the
-* chain that the fixtures do not carry (6, 4, 5 and 3 on ph1 to ph4).
+* chain that the fixtures do not carry: eight pump capacitors and nine
+* boost stacks a phase, less the 2, 4, 4 and 6 of the fixtures, leave 6,
+* 4, 5 and 3 on ph1 to ph4. Each is the single unit of pump_stage_single,
+* which has the capacitance of the series pair of the other stages.
 vfix     vfix     0        {vdd}
 xclockf  pclk park ph1 ph2 ph3 ph4 vfix 0                             clock_gen
 xfp1     ph1      0        sky130_fd_pr__cap_mim_m3_1 w=29.37 l=29.37 m=6
