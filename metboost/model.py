@@ -27,7 +27,6 @@ the logic's own current, about 2 uA in the plan, is left out.
 """
 
 import json
-import math
 from dataclasses import asdict, dataclass
 
 import numpy as np
@@ -212,10 +211,3 @@ def comparator_delay(process):
     except KeyError as error:
         raise ModelError(f"no comparator delay for process {process}") \
             from error
-
-
-def finite(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise ModelError(f"{name} is not finite")
-    return figures

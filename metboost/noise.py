@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from metboost import spice
-from metboost.measure import MeasureError, print_figures
+from metboost.measure import MeasureError, finite, print_figures
 
 BODY = Path(__file__).resolve().parent.parent / "benches" / "model" / "noise.sp"
 
@@ -59,12 +59,6 @@ def refer(noise, gain):
     return noise / gain
 
 
-def _finite(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not finite ({value})")
-    return value
-
-
 # ------------------------------------------------------------ log reading
 
 def contributions(text, marker):
@@ -93,7 +87,7 @@ def contributions(text, marker):
         except ValueError as error:
             raise MeasureError(f"unparsed noise line: {line.strip()}") \
                 from error
-        found[match.group(1)] = _finite(match.group(1), value)
+        found[match.group(1)] = finite(value, match.group(1))
     if "onoise_total" not in found:
         raise MeasureError(f"noise run {marker} prints no onoise_total")
     return found
@@ -173,7 +167,7 @@ def figures_from_log(text, corner):
     levels = spice.values(text, OPERATING)
     gains = spice.values(text, GAINS)
     for name, value in {**levels, **gains}.items():
-        _finite(name, value)
+        finite(value, name)
     _check_state(levels, corner)
 
     # The kit's poly bodies are silent, so the tap must show the thermal
@@ -203,7 +197,7 @@ def figures_from_log(text, corner):
                                      out["noise_comparator_vhv_uv"],
                                      out["noise_reference_vhv_uv"]])
     for name, value in out.items():
-        _finite(name, value)
+        finite(value, name)
     return out
 
 
