@@ -378,7 +378,8 @@ run.
 * The divider tap lag misses its own 20 ns at five of the six crossings of
   the operating ranges.
 * A 25 us whole-circuit run takes 614 CPU-s at ss_cold against its 3 CPU
-  minutes (metboost design notes, section 4.12). CI keeps its budget of
-  200 CPU minutes on two cores by half a CPU minute, and takes more CPU
-  time on eight.
+  minutes (metboost design notes, section 4.12). The CPU time of CI
+  follows the machine's speed: the last two runs kept its budget of 200
+  CPU minutes, on two cores by half a CPU minute, and earlier runs of the
+  same work took up to 258.
 * With en high from power-up, no flop is cleared (section 8.3).

@@ -901,8 +901,19 @@ showed them.
    runs of both configurations sharing eight cores in the run of 66a61d6,
    so the CPU time of the eight-core runs is raised by the sharing of the
    cores' caches. The budget of the two-core machine therefore holds, by
-   half a CPU minute, while the eight-core runs miss both the 200 CPU
-   minutes and the 30 minutes that CI aims at.
+   half a CPU minute, while the eight-core runs before it missed both the
+   200 CPU minutes and the 30 minutes that CI aims at.
+
+   A last clean-clone run on all eight cores, of commit 8c81ef7, which
+   differs from fda89f9 in comments of the stage deck and in two unused
+   checks taken out of the scripts, exited 0 with the same figures in 1510
+   s and 10986 CPU-s, that is 25.2 minutes and 183.1 CPU minutes. A
+   regulation run averaged 218 s there, against 307 s in the run of
+   66a61d6 and 239 s with two at a time in the run of fda89f9, for the
+   same work, so the machine ran it faster than in any earlier run of
+   the day. The CPU time of CI follows the machine's
+   speed more than any change of the benches: the same decks have taken
+   from 155 to 258 CPU minutes.
 
 4.12 A 25 us run measured at ss_cold
    The plan's budget of 3 CPU minutes for a 25 us whole-circuit run, to be

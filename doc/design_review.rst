@@ -121,7 +121,9 @@ The findings of the first review are listed in the table below.
        without trading accuracy (design note 4.12). On two cores, as a
        small CI machine has, a clean-clone run of commit fda89f9 took
        6039 s and 11969 CPU-s, 100.7 minutes and 199.5 CPU minutes,
-       within 120 minutes and 200 CPU minutes.
+       within 120 minutes and 200 CPU minutes, and one of commit 8c81ef7
+       on eight cores took 1510 s and 10986 CPU-s, 25.2 minutes and 183.1
+       CPU minutes, with the same figures.
        Listed in signoff/pending as cpu_budget.
 
 2 Second review
@@ -313,7 +315,8 @@ was done about them are listed in the table below.
        minutes on 8 cores and 155 to 187 CPU minutes, and 31 to 38
        minutes and 215 to 258 CPU minutes with the model, logic and flow.
        On two cores a clean-clone run took 100.7 minutes and 199.5 CPU
-       minutes (design note 4.11).
+       minutes, and the last one on eight cores 25.2 minutes and 183.1
+       CPU minutes (design note 4.11).
      - R8 above; open item cpu_budget for the 3-minute run.
    * - T5
      - At ss, -40 C and 1.98 V the pg pull-down of the discharge stage

@@ -112,13 +112,15 @@ against 120 minutes and 200 CPU minutes with the model and the flow. On all
 30 minutes that CI aims at, with the same figures but for the model's, which
 moved by under 1 % when the last one clocked the stage fixtures from a
 second clock generator. The same regulation deck averaged 307 s a run with
-eight runs at a time (66a61d6) and 239 s with two, so the 8-core runs spend
-more CPU time on the same work. A 25 us whole-circuit run at 20 uA, measured
-on commit 0c3b086 with ngspice's own counters, takes 614 CPU-s at ss_cold and
-379 CPU-s at tt against its 3 CPU minutes, and no setting that keeps the
-convergence study's accuracy brings it under (metboost design notes, section
-4.12). The 25 us run and the 8-core figures stand open in `signoff/pending`
-as cpu_budget.
+eight runs at a time (66a61d6) and 239 s with two. A last clean-clone run of
+commit 8c81ef7 on all 8 cores took 25.2 minutes and 183.1 CPU minutes with
+the same figures, its regulation runs averaging 218 s, so the CPU time of the
+same work follows the machine's speed. A 25 us whole-circuit run at 20 uA,
+measured on commit 0c3b086 with ngspice's own counters, takes 614 CPU-s at
+ss_cold and 379 CPU-s at tt against its 3 CPU minutes, and no setting that
+keeps the convergence study's accuracy brings it under (metboost design
+notes, section 4.12). The 25 us run and the spread of the CI runs stand open
+in `signoff/pending` as cpu_budget.
 
 `signoff run --release` was run on both configurations on 2026-12-21, on
 commit 51b5c4d. pump ends in SIGNOFF PASS. metboost ends in SIGNOFF FAIL on
