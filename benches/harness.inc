@@ -2,8 +2,8 @@
 * harness.inc
 * Sources and loads shared by the whole-circuit benches
 *-----------------------------------------------------------------------
-* The deck defines the sources ven and vdis and the load between vhv
-* and the ammeter node vhvl.
+* The deck places the top cell as xdut and defines the sources ven and
+* vdis and the load between vhv and the ammeter node vhvl.
 
 .include spice/metboost.spice
 
@@ -23,8 +23,10 @@ rsupply  vsup    vsupr  0.5
 vidd     vsupr   vdd    0
 
 * ------------------------------------------------------------ clock
-* 20 MHz with 1 ns edges, through the output resistance of its driver.
-vclk     clksrc  0      pulse(0 {vdd} 300n 1n 1n 24n 50n)
+* 20 MHz, through the output resistance of its driver. A row may give
+* the clock slower edges.
+.param clk_edge=1n
+vclk     clksrc  0      pulse(0 {vdd} 300n {clk_edge} {clk_edge} {25e-9-clk_edge} 50n)
 rclk     clksrc  clk    500
 
 * ------------------------------------------------------------ enable and discharge
@@ -42,6 +44,3 @@ rbias    ibias   0      100meg
 cload    vhv     0      50p
 viload   vhv     vhvl   0
 cready   ready   0      10f
-
-* ------------------------------------------------------------ circuit
-xdut     vdd 0 clk en dis vref ibias vhv ready    metboost

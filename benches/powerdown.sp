@@ -6,6 +6,7 @@ powerdown testbench
 * A resistive load left on VHV would draw VDD/R through the hold device
 * and hide the shutdown current, so only the 50 pF stays.
 .include benches/harness.inc
+xdut     vdd 0 clk en dis vref ibias vhv ready    metboost
 .include benches/precharge.inc
 
 ven      ensrc   0      pwl(0 0 500n 0 501n {vdd} 4.5u {vdd} 4.501u 0)

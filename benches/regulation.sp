@@ -6,20 +6,29 @@ regulation testbench
 .include benches/harness.inc
 .include benches/precharge.inc
 
+* The skip flops and their clock gate run as event-driven models, and the
+* post script adds their supply current from a transistor run of the logic
+* at the same corner (design note 4.13).
+.include build/metboost_mixed.spice
+xdut     vdd 0 clk en dis vref ibias vhv ready    metboost_mixed
+
 ven      ensrc   0      pwl(0 0 500n 0 501n {vdd})
 vdis     dissrc  0      0
 vrefsrc  refsrc  0      1.2
 rload    vhvl    0      {rload}
 
 * The figures come from 3 to 13 us after enable.
-.save v(vhv) v(vdd) v(en) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4)
+.save v(vhv) v(vdd) v(en) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
 .tran 5n 13.6u uic
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* With XSPICE models in the circuit ngspice drops trtol to 1, which the
+* convergence study did not choose and which doubles the time points.
+set xtrtol=7
 run
-wrdata regulation.txt v(vhv) v(vdd) v(en) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4)
+wrdata regulation.txt v(vhv) v(vdd) v(en) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
 quit
 .endc
 .end

@@ -4,6 +4,7 @@ startup testbench
 * Enable after the supply ramp, into 50 pF and 375 kOhm
 *-----------------------------------------------------------------------
 .include benches/harness.inc
+xdut     vdd 0 clk en dis vref ibias vhv ready    metboost
 
 ven      ensrc   0      pwl(0 0 500n 0 501n {vdd})
 vdis     dissrc  0      0

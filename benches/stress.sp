@@ -8,6 +8,7 @@ stress testbench
 * ratings are taken there. No resistive load, which is the hardest case
 * for the output stage.
 .include benches/harness.inc
+xdut     vdd 0 clk en dis vref ibias vhv ready    metboost
 
 * ------------------------------------------------------------ sequence
 * en at 0.3 us into a drained chain, dropped mid-ramp at 3 us and raised

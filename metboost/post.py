@@ -14,7 +14,7 @@ on a figure it never measured.
 import os
 import sys
 
-from metboost import measure
+from metboost import logic_supply, measure
 from metboost.benchdata import read_table
 from metboost.measure import MeasureError
 
@@ -30,6 +30,7 @@ VDD = "v(vdd)"
 EN = "v(en)"
 IDD = "i(vidd)"
 ILOAD = "i(viload)"
+PCLK = "v(xdut.pclk)"
 
 
 def _enable_edge(columns, rising):
@@ -39,13 +40,20 @@ def _enable_edge(columns, rising):
 
 
 def regulation(folder):
+    mixed = logic_supply.run_is_mixed(folder)
     cols = read_table(os.path.join(folder, "regulation.txt"),
-                      [TIME, VHV, VDD, EN, IDD, ILOAD])
+                      [TIME, VHV, VDD, EN, IDD, ILOAD] + ([PCLK] if mixed else []))
     t = cols[TIME]
     t_en = _enable_edge(cols, rising=True)
     start, stop = t_en + WINDOW_START_S, t_en + WINDOW_STOP_S
     vmax, vmin = measure.extremes(t, cols[VHV], start, stop)
-    idd = cols[IDD]
+    # The skip flops of the mixed-mode logic draw their supply charge
+    # in a transistor run of the logic at the same corner.
+    logic = 0.0
+    if mixed:
+        logic = logic_supply.current(folder, t, cols[PCLK],
+                                     float(cols[VDD].max()), start, stop)
+    idd = cols[IDD] + logic
     return {
         "vhv_max_v": vmax,
         "vhv_min_v": vmin,
@@ -53,6 +61,7 @@ def regulation(folder):
         "error_pct": measure.regulation_error_pct(vmax, vmin, TARGET_V),
         "ripple_mv": measure.ripple_mv(t, cols[VHV], start, stop),
         "idd_ua": measure.time_mean(t, idd, start, stop) * 1e6,
+        "logic_ua": logic * 1e6,
         "iload_ua": measure.time_mean(t, cols[ILOAD], start, stop) * 1e6,
         "efficiency_pct": measure.efficiency_pct(
             t, cols[VHV], cols[ILOAD], cols[VDD], idd, start, stop),

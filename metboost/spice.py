@@ -73,10 +73,16 @@ def _write_init(folder, root):
 
 def run(corner, name, body, params=None, minutes=20):
     """Run one deck in the bench folder and return its log text."""
-    folder = corner.folder
+    text = deck_text(corner, body, params, title=f"{name} deck")
+    return run_text(corner.folder, name, text, minutes)
+
+
+def run_text(folder, name, text, minutes=20):
+    """Run a whole deck as folder/NAME.sp and return its log text."""
+    folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(deck_text(corner, body, params, title=f"{name} deck"))
+    deck.write_text(text)
     root = Path.cwd()
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:

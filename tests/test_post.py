@@ -8,7 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
-from metboost import post
+from metboost import logic_supply, post
 from metboost.benchdata import read_table
 from metboost.measure import MeasureError
 
@@ -22,6 +22,10 @@ def write_table(path, columns):
         handle.write(" ".join(HEADER) + "\n")
         for row in data:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def place_run(folder, case="regulation_run.sp"):
+    shutil.copy(os.path.join(CASES, case), folder / "run.sp")
 
 
 def synthetic_regulation(t_en=0.5e-6, ripple=0.08, mean=7.52,
@@ -38,6 +42,7 @@ def synthetic_regulation(t_en=0.5e-6, ripple=0.08, mean=7.52,
 
 
 def test_regulation_figures(tmp_path):
+    place_run(tmp_path)
     write_table(tmp_path / "regulation.txt", synthetic_regulation())
     figures = post.regulation(str(tmp_path))
     assert figures["ripple_mv"] == pytest.approx(80.0, abs=0.5)
@@ -45,8 +50,40 @@ def test_regulation_figures(tmp_path):
     assert figures["vhv_min_v"] == pytest.approx(7.48, abs=1e-3)
     assert figures["error_pct"] == pytest.approx(0.06 / 7.5 * 100, abs=0.02)
     assert figures["idd_ua"] == pytest.approx(250.0)
+    assert figures["logic_ua"] == 0.0
     assert figures["efficiency_pct"] == pytest.approx(
         7.52 * 20e-6 / (1.8 * 250e-6) * 100, rel=2e-3)
+
+
+def test_mixed_run_adds_the_logic_current(tmp_path, monkeypatch):
+    place_run(tmp_path, "regulation_run_mixed.sp")
+    columns = synthetic_regulation()
+    # pclk toggles every 25 ns from 7 to 9 us: 80 edges in the window
+    t = columns["time"]
+    toggles = np.floor((t - 7e-6) / 25e-9)
+    busy = (t > 7e-6) & (t < 9e-6)
+    columns["v(xdut.pclk)"] = np.where(busy & (toggles % 2 == 0), 1.8, 0.0)
+    header = HEADER + ["v(xdut.pclk)"]
+    data = np.column_stack([columns[name] for name in header])
+    with open(tmp_path / "regulation.txt", "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    monkeypatch.setattr(logic_supply, "charges",
+                        lambda folder, vdd: (50e-15, 20e-15))
+    figures = post.regulation(str(tmp_path))
+    # 200 clock periods and 80 pclk edges in 10 us
+    logic = (200 * 50e-15 + 80 * 20e-15) / 10e-6
+    assert figures["logic_ua"] == pytest.approx(logic * 1e6, rel=0.02)
+    assert figures["idd_ua"] == pytest.approx(250.0 + logic * 1e6, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(
+        7.52 * 20e-6 / (1.8 * (250e-6 + logic)) * 100, rel=2e-3)
+
+
+def test_regulation_without_run_deck_fails(tmp_path):
+    write_table(tmp_path / "regulation.txt", synthetic_regulation())
+    with pytest.raises(MeasureError):
+        post.regulation(str(tmp_path))
 
 
 def test_regulation_window_follows_enable(tmp_path):
@@ -54,6 +91,7 @@ def test_regulation_window_follows_enable(tmp_path):
     late["v(vhv)"] = np.where(late["time"] < 2e-6 + 2.9e-6, 6.0,
                               late["v(vhv)"])
     write_table(tmp_path / "regulation.txt", late)
+    place_run(tmp_path)
     assert post.regulation(str(tmp_path))["vhv_min_v"] > 7.4
 
 
@@ -88,6 +126,7 @@ def test_powerdown_with_short_hold_fails(tmp_path):
 @pytest.mark.parametrize("case", ["regulation_garbled.txt",
                                   "regulation_short_row.txt"])
 def test_broken_regulation_table_fails(tmp_path, case):
+    place_run(tmp_path)
     shutil.copy(os.path.join(CASES, case), tmp_path / "regulation.txt")
     with pytest.raises(MeasureError):
         post.regulation(str(tmp_path))
@@ -106,6 +145,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_main_exits_non_zero_on_bad_data(tmp_path, capsys):
+    place_run(tmp_path)
     shutil.copy(os.path.join(CASES, "regulation_garbled.txt"),
                 tmp_path / "regulation.txt")
     assert post.main(["post", "regulation", str(tmp_path)]) == 1

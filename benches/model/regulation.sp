@@ -6,6 +6,7 @@
 * It is the regulation bench cut to a 2 us window from 2.5 us after enable,
 * with VHV held at 7.4 V for the first 2 us.
 .include benches/harness.inc
+xdut     vdd 0 clk en dis vref ibias vhv ready    metboost
 .include benches/precharge.inc
 
 ven      ensrc   0      pwl(0 0 500n 0 501n {vdd})

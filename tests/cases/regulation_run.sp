@@ -1,0 +1,6 @@
+* run at tt, 1.8 V, 27 C
+.param vdd=1.8
+.temp 27
+.include cells.spice
+xdut     vdd 0 clk en dis vref ibias vhv ready    metboost
+.end
