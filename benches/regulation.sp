@@ -17,9 +17,12 @@ vdis     dissrc  0      0
 vrefsrc  refsrc  0      1.2
 rload    vhvl    0      {rload}
 
-* The figures come from 3 to 13 us after enable.
-.save v(vhv) v(vdd) v(en) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
-.tran 5n 13.6u uic
+* The chain fills within 1 us of full-rate pumping at 20 uA and less, and
+* needs 2 us with 30 uA drawn (design note 4.13). The figures come from
+* 1 us to 11 us after release.
+.param hold={rload < 300e3 ? 2e-6 : 1e-6}
+.save v(vhv) v(vdd) v(en) v(prectl) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
+.tran 5n {hold+11.6e-6} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -28,7 +31,7 @@ option numdgt=9
 * convergence study did not choose and which doubles the time points.
 set xtrtol=7
 run
-wrdata regulation.txt v(vhv) v(vdd) v(en) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
+wrdata regulation.txt v(vhv) v(vdd) v(en) v(prectl) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
 quit
 .endc
 .end

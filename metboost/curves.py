@@ -54,19 +54,10 @@ def startup(runs, output):
 def transistor_points(runs):
     loads, idd, efficiency = [], [], []
     for rload in LOADS_OHM:
-        folder = Path(runs) / f"tt_rload_{rload:.1f}"
-        cols = read_table(folder / "regulation.txt",
-                          ["time", "v(vhv)", "v(vdd)", "v(en)", "i(vidd)",
-                           "i(viload)"])
-        t = cols["time"]
-        t_en = measure.crossing(t, cols["v(en)"], 0.5 * cols["v(vdd)"].max(),
-                                rising=True)
-        start, stop = t_en + post.WINDOW_START_S, t_en + post.WINDOW_STOP_S
-        loads.append(measure.time_mean(t, cols["i(viload)"], start, stop))
-        idd.append(measure.time_mean(t, cols["i(vidd)"], start, stop))
-        efficiency.append(measure.efficiency_pct(
-            t, cols["v(vhv)"], cols["i(viload)"], cols["v(vdd)"],
-            cols["i(vidd)"], start, stop))
+        figures = post.regulation(str(Path(runs) / f"tt_rload_{rload:.1f}"))
+        loads.append(figures["iload_ua"] * 1e-6)
+        idd.append(figures["idd_ua"] * 1e-6)
+        efficiency.append(figures["efficiency_pct"])
     return np.array(loads), np.array(idd), np.array(efficiency)
 
 

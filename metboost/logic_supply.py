@@ -28,9 +28,8 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NAME = "regulation_logic"
 MIXED_TOP = "metboost_mixed"
 CLOCK_HZ = 20e6
-CLOCK_START_S = 300e-9
-IDLE_S = (362.5e-9, 512.5e-9)
-RUNNING_S = (512.5e-9, 662.5e-9)
+IDLE_S = (82.5e-9, 232.5e-9)
+RUNNING_S = (232.5e-9, 382.5e-9)
 
 TIME = "time"
 SUPPLY_T = "i(vsup_t)"

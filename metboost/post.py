@@ -19,8 +19,8 @@ from metboost.benchdata import read_table
 from metboost.measure import MeasureError
 
 TARGET_V = 7.5
-WINDOW_START_S = 3e-6
-WINDOW_STOP_S = 13e-6
+SETTLE_S = 1e-6
+WINDOW_S = 10e-6
 HOLD_S = 10e-6
 
 # ------------------------------------------------------------ column names
@@ -28,6 +28,7 @@ TIME = "time"
 VHV = "v(vhv)"
 VDD = "v(vdd)"
 EN = "v(en)"
+RELEASE = "v(prectl)"
 IDD = "i(vidd)"
 ILOAD = "i(viload)"
 PCLK = "v(xdut.pclk)"
@@ -39,13 +40,20 @@ def _enable_edge(columns, rising):
     return measure.crossing(columns[TIME], columns[EN], level, rising=rising)
 
 
+def regulation_window(columns):
+    """The 10 us of the figures, from 1 us after the hold switch opens."""
+    release = measure.crossing(columns[TIME], columns[RELEASE], 0.5,
+                               rising=False)
+    return release + SETTLE_S, release + SETTLE_S + WINDOW_S
+
+
 def regulation(folder):
     mixed = logic_supply.run_is_mixed(folder)
+    names = [TIME, VHV, VDD, EN, RELEASE, IDD, ILOAD]
     cols = read_table(os.path.join(folder, "regulation.txt"),
-                      [TIME, VHV, VDD, EN, IDD, ILOAD] + ([PCLK] if mixed else []))
+                      names + ([PCLK] if mixed else []))
     t = cols[TIME]
-    t_en = _enable_edge(cols, rising=True)
-    start, stop = t_en + WINDOW_START_S, t_en + WINDOW_STOP_S
+    start, stop = regulation_window(cols)
     vmax, vmin = measure.extremes(t, cols[VHV], start, stop)
     # The skip flops of the mixed-mode logic draw their supply charge
     # in a transistor run of the logic at the same corner.

@@ -57,11 +57,14 @@ def test_mixed_top_is_told_apart():
 # ------------------------------------------------------------ charges
 def logic_table(folder, lost_idle, lost_running, mixed_edges=None):
     """Supply currents whose difference is constant in each window."""
-    t = np.linspace(0, 680e-9, 68001)
-    running = (t >= 512.5e-9) & (t <= 662.5e-9)
+    start, stop = logic_supply.RUNNING_S
+    t = np.linspace(0, 400e-9, 40001)
+    running = (t >= start) & (t <= stop)
     lost = np.where(running, lost_running, lost_idle)
-    pclk = np.where(running & (np.floor((t - 520e-9) / 25e-9) % 2 == 0)
-                    & (t > 520e-9), 1.8, 0.0)
+    # pclk toggles every 25 ns from 7.5 ns into the running window
+    toggles = np.floor((t - start - 7.5e-9) / 25e-9)
+    pclk = np.where(running & (toggles % 2 == 0) & (t > start + 7.5e-9),
+                    1.8, 0.0)
     columns = {"time": t, "i(vsup_t)": -100e-6 - lost,
                "i(vsup_m)": np.full_like(t, -100e-6), "v(pclk_t)": pclk,
                "v(pclk_m)": pclk if mixed_edges is None else mixed_edges(t)}

@@ -13,7 +13,8 @@ from metboost.benchdata import read_table
 from metboost.measure import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-HEADER = ["time", "v(vhv)", "v(vdd)", "v(en)", "i(vidd)", "i(viload)"]
+HEADER = ["time", "v(vhv)", "v(vdd)", "v(en)", "v(prectl)", "i(vidd)",
+          "i(viload)"]
 
 
 def write_table(path, columns):
@@ -29,16 +30,17 @@ def place_run(folder, case="regulation_run.sp"):
 
 
 def synthetic_regulation(t_en=0.5e-6, ripple=0.08, mean=7.52,
-                         idd=250e-6, iload=20e-6):
+                         idd=250e-6, iload=20e-6, hold=2e-6):
     t = np.linspace(0, t_en + 14e-6, 14001)
     vdd = np.full_like(t, 1.8)
     en = np.where(t < t_en, 0.0, 1.8)
+    held = np.where((t > t_en) & (t < t_en + hold), 1.0, 0.0)
     phase = (t / 0.4e-6) % 1.0
     vhv = mean + ripple * (np.abs(2 * phase - 1) - 0.5)
     vhv = np.where(t < t_en + 2e-6, 1.8, vhv)
     return {"time": t, "v(vhv)": vhv, "v(vdd)": vdd, "v(en)": en,
-            "i(vidd)": np.full_like(t, idd), "i(viload)": np.full_like(
-                t, iload)}
+            "v(prectl)": held, "i(vidd)": np.full_like(t, idd),
+            "i(viload)": np.full_like(t, iload)}
 
 
 def test_regulation_figures(tmp_path):
@@ -95,6 +97,17 @@ def test_regulation_window_follows_enable(tmp_path):
     assert post.regulation(str(tmp_path))["vhv_min_v"] > 7.4
 
 
+@pytest.mark.parametrize("low_until, lowest", [(1.9e-6, 7.48), (2.5e-6, 6.0)])
+def test_regulation_window_follows_release(tmp_path, low_until, lowest):
+    short = synthetic_regulation(hold=1e-6)
+    short["v(vhv)"] = np.where(short["time"] < 0.5e-6 + low_until, 6.0,
+                               short["v(vhv)"])
+    write_table(tmp_path / "regulation.txt", short)
+    place_run(tmp_path)
+    assert post.regulation(str(tmp_path))["vhv_min_v"] == pytest.approx(
+        lowest, abs=1e-3)
+
+
 def test_powerdown_figures(tmp_path):
     t = np.linspace(0, 23e-6, 23001)
     t_off = 12.5e-6
@@ -105,7 +118,8 @@ def test_powerdown_figures(tmp_path):
     idd = np.where(t < t_off, 200e-6, 1.5e-6)
     write_table(tmp_path / "powerdown.txt", {
         "time": t, "v(vhv)": vhv, "v(vdd)": vdd, "v(en)": en,
-        "i(vidd)": idd, "i(viload)": np.zeros_like(t)})
+        "v(prectl)": np.zeros_like(t), "i(vidd)": idd,
+        "i(viload)": np.zeros_like(t)})
     figures = post.powerdown(str(tmp_path))
     assert figures["fall_us"] == pytest.approx(5.2 / 4, rel=2e-3)
     assert figures["rest_mv"] == pytest.approx(30.0, abs=0.1)
@@ -118,7 +132,7 @@ def test_powerdown_with_short_hold_fails(tmp_path):
     one = np.ones_like(t)
     write_table(tmp_path / "powerdown.txt", {
         "time": t, "v(vhv)": 1.8 * one, "v(vdd)": 1.8 * one, "v(en)": en,
-        "i(vidd)": 1e-6 * one, "i(viload)": 0 * one})
+        "v(prectl)": 0 * one, "i(vidd)": 1e-6 * one, "i(viload)": 0 * one})
     with pytest.raises(MeasureError):
         post.powerdown(str(tmp_path))
 
