@@ -88,7 +88,7 @@ Condition                          Range
 =================================  =============================
 Supply VDD                         1.62 V to 1.98 V
 Temperature                        -40 C to 105 C
-Clock                              20 MHz, 50 % duty, 1 ns edges
+Clock                              20 MHz, 50 % duty, 3 ns edges
 Reference vref                     1.2 V through 10 kOhm or less
 Bias ibias                         1 uA
 Load current                       0 to 20 uA, 30 uA at 7.2 V
@@ -101,8 +101,10 @@ en at power-up                     low, or dis high, once VDD is valid
 
 5.1 Regulation
    The regulation bench draws its load through a resistor from a 50 pF
-   output, holds VHV at 7.4 V for 2 us after enable and takes its figures
-   from 3 to 13 us after enable. The highest and lowest VHV are the mean
+   output, holds VHV at 7.4 V for 1 us after enable (2 us with 30 uA
+   drawn) and takes its figures over 10 us from 1 us after the hold. Its
+   skip flops run as event-driven models, and their supply current, taken
+   from the logic's transistors at the same corner, is included. The highest and lowest VHV are the mean
    plus or minus 3 sigma of 5 fixed-seed mismatch samples at 0 and 20 uA.
    All figures in the table below are extracted.
 
@@ -118,10 +120,9 @@ en at power-up                     low, or dis high, once VDD is valid
    Supply current at 20 uA                     at most 800 uA    258 uA   294 uA   268 uA
    ==========================================  ================  =======  =======  =======
 
-   The supply current limit applies at tt. The ripple of these runs reads
-   high, because the default time step now and then flips the kit's skip
-   flops between clock edges, which a reference with a 0.5 ns step does not
-   do (section 9).
+   The supply current limit applies at tt. With 3 ns clock edges at
+   ss_cold and 20 uA, the regulation error is REG3NS and the ripple
+   RIP3NS.
 
 5.2 Start-up and power-down
    Start-up runs from a drained chain into 50 pF and 375 kOhm, and
@@ -298,7 +299,7 @@ en at power-up                     low, or dis high, once VDD is valid
 
 7.2 Regulation
    The plot below shows the typical regulation run at 20 uA, with VHV held
-   for the first 2 us, and the ph1 phase and pump node A4 in skip mode over
+   for the first 1 us after enable, and the ph1 phase and pump node A4 in skip mode over
    the last microsecond (``make regulation``, extracted, tt).
 
    .. image:: regulation_tt.png

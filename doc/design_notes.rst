@@ -968,6 +968,152 @@ showed them.
    (held start) and 4.10 (clock without breakpoints, vntol and abstol). It
    stays open as cpu_budget.
 
+4.13 The logic's transistors at every time point
+   Every time point of a regulation run evaluates all 313 MOS, and the
+   kit's cells of pump_ctrl are 139 of them. A proxy with the whole logic
+   as XSPICE gates and bridges took more than twice the time points and
+   saved nothing (design review, finding V4). The bridges were not the
+   cause. ngspice lowers trtol to 1 for the whole circuit once it holds an
+   XSPICE device ("Reducing trtol to 1 for xspice 'A' devices") unless
+   the control variable xtrtol is set. The same mixed deck at tt and
+   20 uA, run side by side with the transistor deck, gave the counts in
+   the table below (ngspice's own counters, 2 us hold).
+
+   ======================  ========  ===========  ==========  ======
+   Logic                   trtol     Accepted     Iterations  CPU
+                                     time points
+   ======================  ========  ===========  ==========  ======
+   kit cells               7         17562        120221      96 s
+   skip flops as XSPICE    1 (set    41688        218075      141 s
+                           by ngspice)
+   skip flops as XSPICE    7         18603        111690      67 s
+   ======================  ========  ===========  ==========  ======
+
+   The regulation bench now places ``metboost_mixed``, a copy of the top
+   cell that ``make mixed`` writes with pump_ctrl_mixed in place of
+   pump_ctrl. pump_ctrl_mixed is written from the transistor netlist by
+   metboost/mixed.py. The clock gate and the two skip flops (and2_4,
+   dfrtp_1 and dfrtn_1, 68 MOS) become XSPICE gates and flops with the tt
+   Liberty delays (0.15 ns through the gate, 0.33 ns from clock to
+   output). Every cell with a pin on an analog block stays in the kit's
+   transistors: the skip gate and the ready flop on want, and the drivers
+   of pclk, park and run. Each net into the models keeps the Liberty input
+   capacitance of the pins it lost (9.6 fF on run), and the flop outputs
+   reach the kept cells through bridges with 0.1 ns edges. The deck sets
+   xtrtol to 7, ngspice's default, which the study of note 4.6 chose.
+
+   The models draw no supply current. After each regulation run the post
+   script runs benches/regulation_logic.sp under the run's own corner:
+   both views of the logic side by side, each on its own supply, idle for
+   three clock periods and running for three, with a largest step of
+   0.1 ns. The difference of their supply charge per idle period and per
+   pclk edge, scaled by the 200 clock periods and the pclk edges of the
+   run's window, is added to idd. It came to 1.15, 1.11 and 1.92 uA at tt,
+   ss_cold and ff_hot at 20 uA. With a 20 ps step both charges moved by
+   under 2 %. The deck fails the run if the two views disagree on a pclk
+   edge.
+
+   The hold of note 4.9 is now set by the load. The chain fills within
+   1 us at 20 uA and less (note 4.9), and only the 30 uA runs keep the
+   2 us hold. The window still spans 10 us, and it is taken from 1 us
+   after the hold switch opens, which the post script finds on the
+   switch's control node.
+
+   The table below compares the new bench (held 1 us, mixed logic) with
+   the bench of commit 23e5b33 (held 2 us, kit cells) and with references
+   (kit cells, trtol 1, largest step 0.5 ns) held for the same time, at
+   20 uA. A packet is one pclk edge, a burst is a run of pclk edges less
+   than 30 ns apart, and the burst columns count the bursts of one, two,
+   three and four packets in the window. Short gaps are pclk edges less
+   than 20 ns apart, the short phases of note 4.8.
+
+   =======  ====================  ========  ======  ========  ==========  ===========  =====
+   Corner   Bench                 VHV mean  Ripple  Idd       Efficiency  Bursts of    Short
+                                                                          1/2/3/4      gaps
+   =======  ====================  ========  ======  ========  ==========  ===========  =====
+   tt       23e5b33, held 2 us    7.4932 V  84 mV   257.8 uA  32.32 %     3/40/11/1    4
+   tt       reference, held 2 us  7.4934 V  69 mV   254.4 uA  32.76 %     0/39/13/0    0
+   tt       new, held 1 us        7.4927 V  74 mV   253.1 uA  32.92 %     1/35/15/0    0
+   tt       reference, held 1 us  7.4929 V  74 mV   252.4 uA  33.02 %     1/35/15/0    0
+   ff_hot   23e5b33, held 2 us    7.4986 V  114 mV  268.5 uA  28.28 %     1/33/1/10    19
+   ff_hot   reference, held 2 us  7.5001 V  92 mV   260.7 uA  29.13 %     1/45/0/0     0
+   ff_hot   new, held 1 us        7.4979 V  104 mV  265.8 uA  28.55 %     0/46/0/0     0
+   ff_hot   reference, held 1 us  7.4968 V  110 mV  268.3 uA  28.28 %     0/47/0/0     0
+   =======  ====================  ========  ======  ========  ==========  ===========  =====
+
+   Against the bench of 23e5b33 the mean of VHV moved by 0.5 and 0.7 mV,
+   the supply current by -1.8 % and -1.0 % and the efficiency by 1.9 % and
+   1.0 % of itself, all within 5 mV and 3 %. The ripple fell by 13 % at tt
+   and 9 % at ff_hot. At tt the old bench's four short gaps made one
+   burst of four packets, where the new bench and both references burst
+   at most three times, and the new bench reads within 0.5 mV of the
+   reference held for the same time. At ff_hot the old bench's 19 short
+   gaps made ten bursts of four packets, where the new bench and both
+   references burst at most twice. The two references differ by 18 mV of
+   ripple only through the window, so the peak to peak is the worst burst
+   that a window happens to hold, and the new bench reads 6 mV under the
+   reference of its own window. The skip flops no longer flip between
+   clock edges in the regulation bench, because they are event-driven.
+
+   The cost was taken with both decks as ``signoff sim`` wrote them at
+   tt and 20 uA, each with its post script, run in turn three times on
+   the 8 cores with nothing else running: 58.2 CPU-s for the new bench
+   against 82.8 CPU-s for that of 23e5b33, medians of whole-process
+   times, a ratio of 0.70 (0.66 to 0.74 pair by pair). The new run takes
+   16084 time points against 17561, and its post script 5.2 s of the
+   58.2 s. The first cut, with the 2 us hold and a logic deck twice as
+   long, gave a ratio of 0.86 in the same way.
+
+   A 25.5 us run at ss_cold and 20 uA (25 us after enable, the length of
+   note 4.12, with the 2 us hold) took 172 CPU-s and 301462 iterations
+   with the mixed logic, and 243 CPU-s and 325920 iterations with the
+   kit's cells (commit 23e5b33), side by side with other runs beside
+   them. The same run at tt took 107 CPU-s. The 3 CPU minutes are met on
+   this machine today, but the transistor run took 614 CPU-s for the same
+   325920 iterations on the day of note 4.12.
+
+4.14 Skip flops that missed edges of a slow clock
+   With the clock given 3 ns edges at ss_cold and 20 uA, the regulation
+   bench with the kit's cells lost pclk edges: ten of its bursts in the
+   window were single packets, and VHV spanned 7.414 to 7.511 V (97 mV).
+   A reference (trtol 1, largest step 0.5 ns) read 7.459 to 7.506 V and
+   47 mV. pump_ctrl was simulated alone, with want held high and the
+   clock through 500 ohm, against a reference with a 0.01 ns step. The
+   reference took all 78 pclk edges at tt, ss_cold and ff_hot. The
+   default step lost 34 at ss_cold, lost 36 and added 19 at ff_hot, and
+   at tt kept pclk right with both flops wrong.
+
+   At a 3 ns edge the step restarts at 0.3 ns at the ramp's first corner
+   and doubles to 0.8 to 1.5 ns by its middle. One time point then holds
+   all that the reference resolves in about 0.6 ns: gated_clk switching,
+   the flops' own clock nodes 0.05 to 0.15 ns later, the clocked flop's
+   output and the other flop's data. At ss_cold the step from 77.10 to
+   78.00 ns took gated_clk from 1.62 to 0.01 V, and at its end the master
+   of fall_phase, closing, read 1.28 V instead of holding 0 V, so
+   fall_phase missed its edge and rise_phase then lost the next one. At
+   tt and ff_hot a held latch changed state one point earlier, as clk
+   crossed the gate's threshold with gated_clk still at 0 V. No input of
+   the flops glitched. The held nodes carry about 2 fF of gate capacitance
+   alone, because the kit's cell netlist gives them no junction area, so
+   a long step has both latch states as solutions. chgtol at 1e-16 and
+   Gear left wrong edges, and a largest step of 0.5 ns or a clock drawn
+   in six PWL segments removed them all.
+
+   The circuit is right and the step was wrong, so the benches were
+   mended. The regulation bench takes the skip flops as event-driven
+   models (note 4.13). Its run at ss_cold with 3 ns edges reads 7.459 to
+   7.509 V, 49.8 mV of ripple and a mean of 7.4854 V, against 7.459 to
+   7.507 V, 48.8 mV and 7.4851 V for the reference held for the same
+   1 us, and its supply current is 0.9 % under the reference's. The
+   pump_ctrl_tran bench runs the kit's cells with trtol 1 and a largest
+   step of 0.5 ns, takes the clock edge as a parameter, and counts wrong
+   pclk edges over ten periods with want high (pclk_miss). At 3 ns edges
+   its figures agree with the 0.01 ns reference within 0.03 ns and its
+   shutdown current within 6 % at the three corners, at about 10 CPU-s a
+   corner. Its shutdown current is now integrated on a meter capacitor,
+   because the average of i(vsupply) over long steps had read two to nine
+   times the reference at tt and ss_cold.
+
 5 Logic flow
 ============
 

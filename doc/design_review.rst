@@ -453,3 +453,53 @@ figures from ``make flow`` on 2026-12-21.
        headroom row catches (design note 6.7).
      - model_headroom row; planted fault boost_pair_on_pump.
 
+
+6 Review of the built specification
+===================================
+
+The landed design was read block by block and its figures were checked
+against their sources, and a set of cases kept apart from the project was
+run on the top cell. The findings on the cost of a whole-circuit run and
+on slow clock edges are listed in the table below, with the runs of
+design notes 4.13 and 4.14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V4
+     - A clean-clone CI run took 36.5 minutes and 256.6 CPU minutes on
+       8 cores and 100.7 minutes on 2, and the output level and the
+       negative pump add about 40 minutes on 2 cores. A proxy with the
+       logic as XSPICE gates halved the cost of a time point but doubled
+       the time points.
+     - high
+     - The proxy ran at trtol 1, which ngspice sets for any circuit with
+       an XSPICE device. The regulation bench takes the skip flops and
+       their clock gate as XSPICE models with xtrtol 7, keeps the kit's
+       cells at every pin of an analog block, adds the models' supply
+       current from a transistor run of the logic at the same corner, and
+       holds VHV for 1 us below 30 uA. Its run at tt and 20 uA costs 0.70
+       of that of commit 23e5b33, with the figures within the study's
+       tolerances (design note 4.13).
+     - Study of design note 4.13 at tt and ff_hot; cost measured side by
+       side; clean-clone CI runs on 2 and 8 cores (design note 4.15).
+   * - V5
+     - With 3 ns clock edges at ss_cold and 20 uA, the kit's skip flops
+       under the default step lost pclk edges, and VHV spanned 7.414 to
+       7.511 V where a reference spans 7.459 to 7.506 V.
+     - high
+     - One long step across the slow edge carried the clock gate, the
+       flops' clock nodes and their outputs, and left a held latch of
+       about 2 fF in its other state. The circuit is right, so the benches
+       were mended: event-driven skip flops in the regulation bench, and
+       trtol 1 with a largest step of 0.5 ns in the pump_ctrl_tran bench,
+       which agrees with a 0.01 ns reference (design note 4.14).
+     - clock_edges_window and clock_edges_ripple rows (regulation at
+       ss_cold with 3 ns edges); clock_edges_logic row (pump_ctrl_tran at
+       every corner with 3 ns edges).

@@ -8,7 +8,7 @@ pump_ctrl transistor-level transient
 * Hold the step to 0.5 ns with trtol 1. The kit's flops keep their state
 * on nodes of about 2 fF, and a longer step across an edge of gated_clk
 * can leave a latch in its other state, so that pclk loses or gains edges
-* when the clock has slow edges (design note 4.8).
+* when the clock has slow edges (design note 4.14).
 .option trtol=1
 .csparam vdd={vdd}
 
@@ -18,7 +18,7 @@ vsupply vdd 0 {vdd}
 * ------------------------------------------------------------ supply charge
 * Integrate the supply current on a meter capacitor for the shutdown
 * current. The average of i(vsupply) between time points read two to
-* three times the reference at 3 ns clock edges.
+* nine times a reference with a 0.01 ns step at tt and ss_cold.
 fcharge 0      charge vsupply 1
 ccharge charge 0      1p
 rcharge charge 0      1e15
@@ -102,7 +102,8 @@ cready ready 0 10f
 * en rises again at 3010 ns and want at 3040 ns, so pclk follows clk for
 * the ten periods from 3055 ns. pclk_miss counts the edges of pclk that
 * are missing or extra there. pclk is compared with clk on a 0.1 ns grid
-* wherever clk has stood at a rail for the last 5 ns.
+* wherever clk has stood at a rail for the last 5 ns. End with quit, or
+* batch mode runs the deck a second time for its .meas lines.
 .control
 run
 linearize v(clk) v(pclk)
@@ -122,3 +123,5 @@ let pclk_miss = mean(changes) * length(changes)
 echo "pclk_miss = $&pclk_miss"
 quit
 .endc
+
+.end

@@ -38,8 +38,12 @@ blocks' own and the model's. The pump chain is
 the netlist extracted from its layout. Every other block is simulated from
 its schematic with estimated wire loads, as the specification intends. The regulation rows under mismatch take the mean
 plus or minus 3 sigma of 5 fixed-seed samples at 0 and 20 uA. The
-regulation bench holds VHV at 7.4 V for the first 2 us after enable and
-takes its figures from 3 to 13 us after enable (design note 4.9). The
+regulation bench holds VHV at 7.4 V for the first 1 us after enable (2 us
+with 30 uA drawn) and takes its figures over 10 us from 1 us after the
+hold. It runs the skip flops of the logic as event-driven models, with
+the kit's cells at every pin of an analog block, and adds their supply
+current from a transistor run of the logic at the same corner (design
+note 4.13). The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, low R and C) and
 ff_hot (ff, 1.98 V, 105 C, high R and C). Every whole-circuit bench uses
 ngspice's default truncation tolerance, which a convergence study against
@@ -70,9 +74,9 @@ a tight reference chose (design note 4.6).
 
 The stretch goals stand at an efficiency of 32.3 % at tt against 25 %
 (met) and a ripple of 84, 53 and 114 mV against 60 mV (met at ss_cold
-only). The ripple of CI errs high, because the default time step flips
-the kit's skip flops between clock edges now and then, which a reference
-does not do (design note 4.8). The six rows that the specification wants
+only). The regulation runs read the packets per burst of a tight
+reference, where the kit's flops under the default step had added bursts
+of four packets (design notes 4.8 and 4.13). The six rows that the specification wants
 on the extracted pump are met on it at every corner. The project's own
 row on the 1.8 V devices is missed at ff_hot, where the chain pulls the
 clock phases below ground, and stands in `signoff/pending` as out of reach
@@ -131,7 +135,7 @@ attempts are in design notes 1.8, 1.15, and 2.11 with 3.9.
 ![Regulation at tt](doc/regulation_tt.png)
 
 The plot shows the typical regulation run at 20 uA (`make regulation`, same
-circuit): VHV held at 7.4 V for 2 us after enable and then regulating at
+circuit): VHV held at 7.4 V for 1 us after enable and then regulating at
 7.5 V, and, over the last microsecond, the ph1 clock phase and pump node
 A4 in skip mode.
 
@@ -185,6 +189,7 @@ Two commands do all the set-up on a fresh machine.
 | `make crossings`  | outside CI, the regulation, stress and block benches at the six crossings of `benches/crossings.toml`, with logs in `build/crossings` and the figures in `doc/crossings.rst` |
 | `make flow`       | the kit's stock OpenROAD flow on the logic into `build/flow`, then its violations and its setup and hold slack at the slow and fast corners |
 | `make skip-reference` | outside CI, the skip flops of the logic with a 0.01 ns step at tt and ff_hot, the reference for their flop events |
+| `make mixed`      | `spice/pump_ctrl_mixed.spice`, the logic with its skip flops as XSPICE models, and the top cell that places it in `build/` |
 | `make logic-bench` | the logic's testbench and reset test in Icarus, on the RTL and the gate netlist |
 | `make model-sweep` | outside CI, the model's stage benches at each process over 1.62 to 1.98 V and -40 to 105 C, into `doc/model_sweep.rst` and `doc/model_sweep.png` |
 | `make startup-plot` | outside CI, start-up at the three corners into `doc/startup.png` |
@@ -199,7 +204,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Folder      | Contents |
 |-------------|----------|
-| `spice/`    | one subcircuit a file; `pump_ctrl.spice` is generated from `rtl/` |
+| `spice/`    | one subcircuit a file; `pump_ctrl.spice` is generated from `rtl/`, and `pump_ctrl_mixed.spice` from it |
 | `rtl/`      | the control logic in SystemVerilog |
 | `scripts/`  | Yosys and OpenROAD scripts that map the logic to standard cells |
 | `layout/`   | the klayout.db script that draws the pump chain |
