@@ -24,12 +24,14 @@ the kit's devices, and the control logic is SystemVerilog mapped to
 sky130_fd_sc_hd. The pump chain is drawn, in 107,790 um2.
 
 Unless a table says otherwise, each figure below comes from the clean-clone
-CI run of commit 66a61d6 (``make test``, 2026-12-21), and is one of three
+CI run of commit e7b557f (``make test``, 2026-12-22), and is one of three
 kinds:
 
 * extracted: the whole circuit with the pump chain extracted from its
   layout (capacitance only) and every other block from its schematic with
-  estimated wire loads,
+  estimated wire loads, the regulation bench with the logic's skip flops
+  as event-driven models and their supply current from the logic's
+  transistors,
 * schematic: a block bench on the block's schematic,
 * model: the Python model of the pump (metboost/model.py), whose parameters
   come from single-stage benches at the same corner.
@@ -111,18 +113,18 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  =======  =======  =======
    Figure                                      Limit             tt       ss_cold  ff_hot
    ==========================================  ================  =======  =======  =======
-   VHV highest, 0 and 20 uA                    at most 7.8 V     7.709 V  7.680 V  7.734 V
-   VHV lowest, 0 and 20 uA                     at least 7.2 V    7.312 V  7.314 V  7.297 V
-   VHV lowest with 30 uA at 7.2 V              at least 7.2 V    7.444 V  7.463 V  7.419 V
-   Regulation error at 20 uA                   at most 4 %       0.65 %   0.55 %   0.90 %
-   Ripple at 20 uA, peak to peak               at most 150 mV    84 mV    53 mV    114 mV
-   Efficiency at 20 uA                         at least 15 %     32.3 %   31.4 %   28.3 %
-   Supply current at 20 uA                     at most 800 uA    258 uA   294 uA   268 uA
+   VHV highest, 0 and 20 uA                    at most 7.8 V     7.695 V  7.684 V  7.715 V
+   VHV lowest, 0 and 20 uA                     at least 7.2 V    7.330 V  7.342 V  7.316 V
+   VHV lowest with 30 uA at 7.2 V              at least 7.2 V    7.443 V  7.458 V  7.436 V
+   Regulation error at 20 uA                   at most 4 %       0.61 %   0.55 %   0.82 %
+   Ripple at 20 uA, peak to peak               at most 150 mV    74 mV    49 mV    104 mV
+   Efficiency at 20 uA                         at least 15 %     32.9 %   31.4 %   28.6 %
+   Supply current at 20 uA                     at most 800 uA    253 uA   294 uA   266 uA
    ==========================================  ================  =======  =======  =======
 
    The supply current limit applies at tt. With 3 ns clock edges at
-   ss_cold and 20 uA, the regulation error is REG3NS and the ripple
-   RIP3NS.
+   ss_cold and 20 uA, the regulation error is 0.54 % and the ripple
+   50 mV, against 4 % and 150 mV in the project's own rows.
 
 5.2 Start-up and power-down
    Start-up runs from a drained chain into 50 pF and 375 kOhm, and
@@ -132,10 +134,10 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  ========  ========  ========
    Figure                                      Limit             tt        ss_cold   ff_hot
    ==========================================  ================  ========  ========  ========
-   Enable to 90 % of the VHV step              at most 10 us     3.75 us   7.51 us   2.91 us
+   Enable to 90 % of the VHV step              at most 10 us     3.75 us   7.58 us   2.83 us
    Enable low to VHV under VDD + 0.5 V         at most 5 us      0.85 us   0.82 us   0.99 us
-   VHV distance from VDD, disabled             at most 100 mV    0.15 mV   0.37 mV   0.11 mV
-   Supply current, disabled                    at most 5 uA      -0.013    -0.038    0.045 uA
+   VHV distance from VDD, disabled             at most 100 mV    0.15 mV   0.44 mV   0.10 mV
+   Supply current, disabled                    at most 5 uA      -0.013    -0.048    0.046 uA
    ==========================================  ================  ========  ========  ========
 
    The disabled supply current is that of the circuit alone, the bench's
@@ -150,9 +152,9 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  =======  =======  =======
    Figure                                      Limit             tt       ss_cold  ff_hot
    ==========================================  ================  =======  =======  =======
-   Highest node voltage                        at most 10.5 V    8.73 V   8.70 V   8.95 V
-   Largest gate-source voltage                 at most 5.5 V     4.33 V   4.80 V   4.29 V
-   Largest voltage across a MIM unit           at most 5.0 V     3.99 V   4.18 V   4.11 V
+   Highest node voltage                        at most 10.5 V    8.73 V   8.71 V   8.90 V
+   Largest gate-source voltage                 at most 5.5 V     4.27 V   4.80 V   4.21 V
+   Largest voltage across a MIM unit           at most 5.0 V     4.01 V   4.18 V   4.04 V
    Largest voltage across a 1.8 V device       at most 2.1 V     2.04 V   1.92 V   2.32 V
    ==========================================  ================  =======  =======  =======
 
@@ -170,7 +172,12 @@ en at power-up                     low, or dis high, once VDD is valid
    Comparator delay, 7 mV step                 30, 45 and 20 ns   11.5 ns   11.0 ns   12.7 ns
    Divider tap lag, 0.42 mV/ns ramp            within 20 ns       0.5 ns    -2.9 ns   1.6 ns
    Pump drive at 7.2 V                         at least 31 uA     74.5 uA   37.3 uA   95.8 uA
+   pclk edges missed or extra, 3 ns clock      0                  0         0         0
    ==========================================  =================  ========  ========  ========
+
+   The last row runs the logic's transistors alone with want held high
+   for ten clock periods, with a largest step of 0.5 ns, at which a
+   reference with a 0.01 ns step agrees.
 
 5.5 Model
    The model holds the pump equation of both chains, the skip-mode duty,
@@ -194,8 +201,8 @@ en at power-up                     low, or dis high, once VDD is valid
    Drive at 7.2 V, drawn chain (pump_drive)                      74.5 uA   37.3 uA   95.8 uA
    Skip duty at 20 uA                                            0.28      0.49      0.21
    Supply current at 20 uA                                       267 uA    304 uA    260 uA
-   Supply current at 20 uA, extracted                            256 uA    293 uA    272 uA
-   Agreement with the transistors              within 10 %       4.4 %     3.7 %     4.4 %
+   Supply current at 20 uA, extracted                            255 uA    294 uA    266 uA
+   Agreement with the transistors              within 10 %       4.8 %     3.3 %     2.3 %
    Efficiency at 20 uA                                           31.2 %    30.5 %    29.2 %
    Packet at 7.5 V                                               37 mV     22 mV     49 mV
    Ripple at 20 uA, noise estimate included                      83 mV     73 mV     93 mV
@@ -208,7 +215,7 @@ en at power-up                     low, or dis high, once VDD is valid
    (``signoff sim``, 2026-12-21), so their
    level is not the cause, and the difference at ss_cold was not traced
    further. The supply current, which the model is
-   held to, rests mostly on the pumped charge and agrees within 4.4 %.
+   held to, rests mostly on the pumped charge and agrees within 4.9 %.
    The headroom over the supply and temperature grid is in section 7.4.
 
 5.6 Noise
@@ -375,12 +382,14 @@ run.
 * The middle nodes of the pump pairs of stages 5 to 8 have no DC path, and
   the kit has no MIM leakage model to show where they settle on silicon.
 * The default time step flips the kit's skip flops between clock edges now
-  and then, which reads the ripple high.
+  and then. The regulation bench runs them as event-driven models, and
+  the start-up, power-down and stress benches, which read no ripple, keep
+  the kit's cells.
 * The divider tap lag misses its own 20 ns at five of the six crossings of
   the operating ranges.
-* A 25 us whole-circuit run takes 614 CPU-s at ss_cold against its 3 CPU
-  minutes (metboost design notes, section 4.12). The CPU time of CI
-  follows the machine's speed: the last two runs kept its budget of 200
-  CPU minutes, on two cores by half a CPU minute, and earlier runs of the
-  same work took up to 258.
+* A 25 us whole-circuit run at ss_cold took 172 CPU-s against its 3 CPU
+  minutes on 2026-12-22, where the same run with the kit's cells took
+  243 CPU-s, and 614 CPU-s on a slower day (metboost design notes,
+  sections 4.12 and 4.13). The budget holds only while the machine is as
+  fast as it was that day.
 * With en high from power-up, no flop is cleared (section 8.3).

@@ -32,7 +32,7 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from
-the clean-clone `make test` run of commit 66a61d6 on 2026-12-21 (signoff
+the clean-clone `make test` run of commit e7b557f on 2026-12-22 (signoff
 1.6c). The datasheet, `doc/datasheet.rst`, gives the same figures with the
 blocks' own and the model's. The pump chain is
 the netlist extracted from its layout. Every other block is simulated from
@@ -51,29 +51,32 @@ a tight reference chose (design note 4.6).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
-| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.709 V | 7.680 V | 7.734 V |
-| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.312 V | 7.314 V | 7.297 V |
-| VHV lowest at 30 uA | at least 7.2 V | 7.444 V | 7.463 V | 7.419 V |
-| Regulation error at 20 uA | at most 4 % | 0.65 % | 0.55 % | 0.90 % |
-| Ripple at 20 uA | at most 150 mV (60 stretch) | 84 mV | 53 mV | 114 mV |
-| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.3 % | 31.4 % | 28.3 % |
-| Supply current at 20 uA | at most 800 uA at tt | 258 uA |  |  |
-| Enable to 90 % of the step | at most 10 us | 3.75 us | 7.51 us | 2.91 us |
+| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.695 V | 7.684 V | 7.715 V |
+| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.330 V | 7.342 V | 7.316 V |
+| VHV lowest at 30 uA | at least 7.2 V | 7.443 V | 7.458 V | 7.436 V |
+| Regulation error at 20 uA | at most 4 % | 0.61 % | 0.55 % | 0.82 % |
+| Ripple at 20 uA | at most 150 mV (60 stretch) | 74 mV | 49 mV | 104 mV |
+| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.9 % | 31.4 % | 28.6 % |
+| Supply current at 20 uA | at most 800 uA at tt | 253 uA |  |  |
+| Enable to 90 % of the step | at most 10 us | 3.75 us | 7.58 us | 2.83 us |
 | Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.85 us | 0.82 us | 0.99 us |
-| VHV distance from VDD, disabled | at most 100 mV | 0.15 mV | 0.37 mV | 0.11 mV |
-| Shutdown supply current | at most 5 uA | -0.013 uA | -0.038 uA | 0.045 uA |
-| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.73 V | 8.70 V | 8.95 V |
-| Largest gate-source voltage | at most 5.5 V | 4.33 V | 4.80 V | 4.29 V |
-| Largest voltage across a MIM unit | at most 5.0 V | 3.99 V | 4.18 V | 4.11 V |
+| VHV distance from VDD, disabled | at most 100 mV | 0.15 mV | 0.44 mV | 0.10 mV |
+| Shutdown supply current | at most 5 uA | -0.013 uA | -0.048 uA | 0.046 uA |
+| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.73 V | 8.71 V | 8.90 V |
+| Largest gate-source voltage | at most 5.5 V | 4.27 V | 4.80 V | 4.21 V |
+| Largest voltage across a MIM unit | at most 5.0 V | 4.01 V | 4.18 V | 4.04 V |
 | Comparator delay, 67 uV/ns ramp | 30 / 45 / 20 ns | 16.3 ns | 15.7 ns | 18.5 ns |
 | Comparator delay, 7 mV step | 30 / 45 / 20 ns | 11.5 ns | 11.0 ns | 12.7 ns |
 | Divider tap lag, 25 units, 0.42 mV/ns ramp | within +-20 ns | 0.5 ns | -2.9 ns | 1.6 ns |
 | Merged divider model lag minus the 25 units' | within +-2 ns | -0.05 ns | 0.39 ns | -0.41 ns |
 | Merged divider model DC error minus the 25 units', at VHV | within +-1 mV | 0.13 mV | 0.13 mV | 0.23 mV |
 | Largest voltage across a 1.8 V device (own row) | at most 2.1 V | 2.04 V | 1.92 V | 2.32 V |
+| Regulation error at 20 uA, 3 ns clock edges (own row) | at most 4 % |  | 0.54 % |  |
+| Ripple at 20 uA, 3 ns clock edges (own row) | at most 150 mV |  | 50 mV |  |
+| pclk edges missing or extra, logic alone, 3 ns clock edges (own row) | 0 | 0 | 0 | 0 |
 
-The stretch goals stand at an efficiency of 32.3 % at tt against 25 %
-(met) and a ripple of 84, 53 and 114 mV against 60 mV (met at ss_cold
+The stretch goals stand at an efficiency of 32.9 % at tt against 25 %
+(met) and a ripple of 74, 49 and 104 mV against 60 mV (met at ss_cold
 only). The regulation runs read the packets per burst of a tight
 reference, where the kit's flops under the default step had added bursts
 of four packets (design notes 4.8 and 4.13). The six rows that the specification wants
@@ -90,8 +93,8 @@ The model (`metboost/model.py`) takes its pump capacitance, strays,
 transfer resistance and thresholds from single-stage benches at each
 corner and the strays of the drawn chain from its extraction, and adds a
 noise estimate from `.noise`. Its supply current at 20 uA agrees with a
-short regulation run of the whole circuit in the same bench within 4.4 %
-at every corner (4.4 %, 3.7 % and 4.4 % at tt, ss_cold and ff_hot). The
+short regulation run of the whole circuit in the same bench within 4.9 %
+at every corner (4.8 %, 3.3 % and 2.3 % at tt, ss_cold and ff_hot). The
 logic's own testbench and reset test run in Icarus on the RTL and the gate
 netlist with no failure and no unknown output, and the kit's stock OpenROAD flow routes it with no violation. The
 planted faults of the model (a boost pair on the pump pin) and of the logic
@@ -99,7 +102,7 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 
 | Row | Limit | Value |
 |-----|-------|-------|
-| Model against transistors, supply current at 20 uA (model bench) | within 10 % | 4.4 %, 3.7 %, 4.4 % at tt, ss_cold, ff_hot |
+| Model against transistors, supply current at 20 uA (model bench) | within 10 % | 4.8 %, 3.3 %, 2.3 % at tt, ss_cold, ff_hot |
 | Model open-loop VHV at 31 uA over 7.2 V (own row) | at least 0 V | 4.49 V, 1.53 V, 6.23 V at tt, ss_cold, ff_hot |
 | Logic testbench failures, RTL and gate netlist | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
