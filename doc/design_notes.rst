@@ -979,15 +979,14 @@ showed them.
    20 uA, run side by side with the transistor deck, gave the counts in
    the table below (ngspice's own counters, 2 us hold).
 
-   ======================  ========  ===========  ==========  ======
-   Logic                   trtol     Accepted     Iterations  CPU
-                                     time points
-   ======================  ========  ===========  ==========  ======
-   kit cells               7         17562        120221      96 s
-   skip flops as XSPICE    1 (set    41688        218075      141 s
-                           by ngspice)
-   skip flops as XSPICE    7         18603        111690      67 s
-   ======================  ========  ===========  ==========  ======
+   ======================  ==============  ===========  ==========  ======
+   Logic                   trtol           Accepted     Iterations  CPU
+                                           time points
+   ======================  ==============  ===========  ==========  ======
+   kit cells               7               17562        120221      96 s
+   skip flops as XSPICE    1, by ngspice   41688        218075      141 s
+   skip flops as XSPICE    7               18603        111690      67 s
+   ======================  ==============  ===========  ==========  ======
 
    The regulation bench now places ``metboost_mixed``, a copy of the top
    cell that ``make mixed`` writes with pump_ctrl_mixed in place of
@@ -1009,9 +1008,9 @@ showed them.
    0.1 ns. The difference of their supply charge per idle period and per
    pclk edge, scaled by the 200 clock periods and the pclk edges of the
    run's window, is added to idd. It came to 1.15, 1.11 and 1.92 uA at tt,
-   ss_cold and ff_hot at 20 uA. With a 20 ps step both charges moved by
-   under 2 %. The deck fails the run if the two views disagree on a pclk
-   edge.
+   ss_cold and ff_hot at 20 uA. A 20 ps step read the two charges 1.9 %
+   and 0.6 % lower (an earlier deck of four periods each, tt). The post
+   script fails the run if the two views disagree on a pclk edge.
 
    The hold of note 4.9 is now set by the load. The chain fills within
    1 us at 20 uA and less (note 4.9), and only the 30 uA runs keep the
@@ -1061,8 +1060,8 @@ showed them.
    against 82.8 CPU-s for that of 23e5b33, medians of whole-process
    times, a ratio of 0.70 (0.66 to 0.74 pair by pair). The new run takes
    16084 time points against 17561, and its post script 5.2 s of the
-   58.2 s. The first cut, with the 2 us hold and a logic deck twice as
-   long, gave a ratio of 0.86 in the same way.
+   58.2 s. The first cut, with the 2 us hold and a logic deck of 680 ns
+   in place of 400 ns, gave a ratio of 0.86 in the same way.
 
    A 25.5 us run at ss_cold and 20 uA (25 us after enable, the length of
    note 4.12, with the 2 us hold) took 172 CPU-s and 301462 iterations
@@ -1113,6 +1112,63 @@ showed them.
    corner. Its shutdown current is now integrated on a meter capacitor,
    because the average of i(vsupply) over long steps had read two to nine
    times the reference at tt and ss_cold.
+
+4.15 CI time with the cheaper regulation run
+   A clean-clone .ci/run of commit e7b557f was run with an empty HOME and
+   CI set, on all 8 cores with nothing else running, and its time was
+   taken as the wall time and the user and system time of all its
+   processes. It exited 0 in 630 s and 4401 CPU-s, that is 10.5 minutes
+   and 73.3 CPU minutes. metboost ended SIGNOFF OPEN on thin_oxide alone
+   and pump SIGNOFF PASS, pytest passed its 158 cases, and both
+   configurations caught their two faults. The table below gives the wall
+   time of the whole-circuit runs, with eight runs sharing the cores.
+
+   ==========  ====  ===========  ======  =======
+   Bench       Runs  Length       Mean    Longest
+   ==========  ====  ===========  ======  =======
+   regulation  37    12.6 us      65 s    150 s
+   startup     3     15.6 us      163 s   242 s
+   stress      3     21 us        185 s   227 s
+   powerdown   3     14.6 us      56 s    63 s
+   ==========  ====  ===========  ======  =======
+
+   The regulation runs carry 12.6 us where 30 uA is not drawn and 13.6 us
+   where it is, and the mean leaves out the post script's logic deck of
+   about 5 s a run.
+
+   A clean-clone run of commit b2d5938, which differs from e7b557f only in
+   the README and the datasheet, was made on two of the eight cores
+   (``taskset -c 0,1``, so that each configuration ran two simulations at
+   a time), with an empty HOME, CI set and nothing else running. It exited
+   0 in 1970 s and 3864 CPU-s, that is 32.8 minutes and 64.4 CPU minutes,
+   against the 85 minutes that CI must keep before the output level and
+   the negative pump land. Its figures are byte for byte those of the
+   eight-core run, and its regulation runs took 55 s on average.
+
+   The machine ran the same work more than twice as fast as on the day of
+   note 4.11, so the 100.7 minutes of that note are no measure of the
+   change. A clean-clone run of commit 23e5b33 on two cores after the run
+   above took 34.6 minutes and 68.7 CPU minutes. The two commits were then
+   run side by side, from clean clones started together, each on two cores
+   of its own (``taskset -c 0,1`` and ``2,3``): b2d5938 took 2043 s and
+   4013 CPU-s, and 23e5b33 took 2377 s and 4712 CPU-s, that is 34.0
+   against 39.6 minutes and 66.9 against 78.5 CPU minutes, a ratio of
+   0.86 and 0.85. Single regulation decks of those CI runs, repeated side
+   by side in ngspice alone, took 0.48 to 0.54 of the CPU of 23e5b33 at
+   no load and 0.68 at ss_cold and 20 uA, and the clock rows, the pump_ctrl_tran bench at
+   three corners and the post script's logic decks take back part of the
+   saving.
+
+   The figures of the benches that did not change moved a little. The
+   harness's clock is now written with its edge as a parameter, and the
+   subtraction rounds its breakpoints by a few parts in 1e16, which is
+   enough to move where a burst falls in a short window. The model
+   bench's short regulation run at ff_hot read 271.9 uA with commit
+   23e5b33, 264.8 uA with that commit and the new clock line alone, and
+   265.9 uA now, so the model's agreement there went from 4.4 % to 2.3 %.
+   The start-up and stress decks differ from those of 23e5b33 only in the
+   clock line, and the start-up time at ss_cold moved from 7.51 to 7.58 us
+   and the largest gate-source voltage at tt from 4.33 to 4.27 V.
 
 5 Logic flow
 ============

@@ -7,9 +7,10 @@
 Its skip flops and their clock gate are XSPICE models and draw nothing
 from vdd. After the run, benches/regulation_logic.sp puts the transistor
 and mixed views of the logic side by side under the run's own corner,
-with the kit's cells that the transistor view needs. The difference of their supply charge gives the charge of one idle
-clock period and of one pclk edge, and the run's clock periods and pclk
-edges in its window turn the two into a current.
+with the kit's cells that the transistor view needs. The difference of
+their supply charge gives the charge of one idle clock period and of one
+pclk edge, and the run's clock periods and pclk edges in its window turn
+the two into a current.
 """
 
 import os
@@ -40,7 +41,8 @@ PCLK_M = "v(pclk_m)"
 
 def is_mixed(run_deck):
     """Whether the run placed the mixed-mode top cell."""
-    return re.search(rf"(?im)^x\S*\s.*\s{MIXED_TOP}\s*$", run_deck) is not None
+    found = re.search(rf"(?im)^x\S*\s.*\s{MIXED_TOP}\s*$", run_deck)
+    return found is not None
 
 
 def header(run_deck):
@@ -61,17 +63,18 @@ def logic_cells():
         raise MeasureError("PDK_ROOT is not set")
     views = [path.read_text() for path in VIEWS]
     names = {line.split()[-1] for text in views for line in text.splitlines()
-             if line[:1] in ("X", "x") and line.split()[-1].startswith(mixed.KIT)}
+             if line[:1] in ("X", "x")
+             and line.split()[-1].startswith(mixed.KIT)}
     kit = (Path(os.environ["PDK_ROOT"]) / KIT_CELLS).read_text()
     return "\n".join([mixed.kit_subcircuits(kit, names), *views])
 
 
 def edges(t, x, level, start, stop):
     """Crossings of level in either direction within [start, stop]."""
-    t, x = measure._checked(t, x)
-    inside = (t >= start) & (t <= stop)
-    above = x[inside] > level
-    return int(np.count_nonzero(above[1:] != above[:-1]))
+    x = np.asarray(x, dtype=float)
+    falling = measure.falling_crossings(t, x, level, start, stop)
+    rising = measure.falling_crossings(t, -x, -level, start, stop)
+    return len(falling) + len(rising)
 
 
 def charge(t, current, start, stop):

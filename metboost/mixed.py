@@ -116,7 +116,9 @@ def read_instances(netlist, pins):
 
 def kind_of(cell):
     """The modelled kind of a kit cell, or None."""
-    base = re.sub(r"_\d+$", "", cell[len(KIT):]) if cell.startswith(KIT) else ""
+    if not cell.startswith(KIT):
+        return None
+    base = re.sub(r"_\d+$", "", cell[len(KIT):])
     return base if base in KINDS else None
 
 
@@ -202,8 +204,9 @@ def mixed_netlist(netlist, cell_spice, liberty):
             clock = f"{clock}_n"
         lines.append(f"{model_name} {digital(nets[spec['data']])} {clock} "
                      f"null reset_d {out} {out}_n {CELL}_dff")
-    lines.append(f"abridge_out [{' '.join(f'{net}_d' for net in crossing_out)}]"
-                 f" [{' '.join(crossing_out)}] {CELL}_out")
+    returned = " ".join(f"{net}_d" for net in crossing_out)
+    lines.append(f"abridge_out [{returned}] [{' '.join(crossing_out)}] "
+                 f"{CELL}_out")
 
     lines += [
         "",

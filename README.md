@@ -84,7 +84,8 @@ on the extracted pump are met on it at every corner. The project's own
 row on the 1.8 V devices is missed at ff_hot, where the chain pulls the
 clock phases below ground, and stands in `signoff/pending` as out of reach
 after three attempts. At the six crossings of `make crossings`
-(`doc/crossings.rst`), every row of the specification on the regulation
+(`doc/crossings.rst`, run before the regulation bench took event-driven
+skip flops and not run since), every row of the specification on the regulation
 and stress benches holds, the 1.8 V row misses at the three with a 1.98 V
 supply, and the divider lag misses its own limit at five of them (listed
 in `signoff/pending`).
@@ -110,24 +111,20 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 | Setup and hold slack, slow corner (ss_n40C_1v60, 5 % derate) | at least 0 ns | 3.497 and 0.947 ns |
 | Setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 4.572 and 0.258 ns |
 
-A clean-clone `.ci/run` of commit fda89f9 on two of the eight cores
+A clean-clone `.ci/run` of commit b2d5938 on two of the eight cores
 (`taskset -c 0,1`, as on a 2-core CI machine), with an empty HOME and
-nothing else running, exited 0 in 100.7 minutes and 199.5 CPU minutes,
-against 120 minutes and 200 CPU minutes with the model and the flow. On all
-8 cores, clean-clone runs of commits dfdcb6f, 1c5ffc0 and 66a61d6 took
-31.2, 33.8 and 37.7 minutes and 215, 239 and 258 CPU minutes, against the
-30 minutes that CI aims at, with the same figures but for the model's, which
-moved by under 1 % when the last one clocked the stage fixtures from a
-second clock generator. The same regulation deck averaged 307 s a run with
-eight runs at a time (66a61d6) and 239 s with two. A last clean-clone run of
-commit 8c81ef7 on all 8 cores took 25.2 minutes and 183.1 CPU minutes with
-the same figures, its regulation runs averaging 218 s, so the CPU time of the
-same work follows the machine's speed. A 25 us whole-circuit run at 20 uA,
-measured on commit 0c3b086 with ngspice's own counters, takes 614 CPU-s at
-ss_cold and 379 CPU-s at tt against its 3 CPU minutes, and no setting that
-keeps the convergence study's accuracy brings it under (metboost design
-notes, section 4.12). The 25 us run and the spread of the CI runs stand open
-in `signoff/pending` as cpu_budget.
+nothing else running, exited 0 in 32.8 minutes and 64.4 CPU minutes,
+against the 85 minutes that CI must keep before the output level and the
+negative pump land. On all 8 cores, a clean-clone run of commit e7b557f,
+which differs from it only in this README and the datasheet, took 10.5
+minutes and 73.3 CPU minutes with the same figures. Run side by side
+with a clean clone of commit 23e5b33, each on two cores of its own, it
+took 34.0 against 39.6 minutes and 66.9 against 78.5 CPU minutes. The
+regulation run at tt and 20 uA costs 0.70 of that of commit 23e5b33,
+measured side by side (design note 4.13). A 25 us whole-circuit run at
+ss_cold took 172 CPU-s against its 3 CPU minutes, but the same work has
+run 2.5 times slower on other days, so the budget stays open in
+`signoff/pending` as cpu_budget.
 
 `signoff run --release` was run on both configurations on 2026-12-21, on
 commit 51b5c4d. pump ends in SIGNOFF PASS. metboost ends in SIGNOFF FAIL on
