@@ -1157,7 +1157,10 @@ showed them.
    by side in ngspice alone, took 0.48 to 0.54 of the CPU of 23e5b33 at
    no load and 0.68 at ss_cold and 20 uA, and the clock rows, the pump_ctrl_tran bench at
    three corners and the post script's logic decks take back part of the
-   saving.
+   saving. A last clean-clone run of commit 01531db, whose post script
+   counts pclk edges with the shared crossing helper, exited 0 on all 8
+   cores in 535 s and 3787 CPU-s (8.9 minutes and 63.1 CPU minutes) with
+   the same figures.
 
    The figures of the benches that did not change moved a little. The
    harness's clock is now written with its edge as a parameter, and the
