@@ -6,8 +6,7 @@
 * lower threshold, so the comparator asks for charge and the chain fills
 * at full rate without the start-up ramp of the 50 pF. The chain fills
 * slowest at ss_cold with 30 uA drawn, where a 1 us hold left VHV 80 mV
-* under the hold level after release, so the hold is 2 us unless the bench
-* sets it. The tap leads VHV for about 0.2 us after the hold source ramps,
+* under the hold level after release, so the hold is 2 us. The tap leads VHV for about 0.2 us after the hold source ramps,
 * so the pump pauses once early in the hold. Figures are taken from 1 us
 * after release (design note 4.9). The startup and stress benches start
 * drained.

@@ -17,10 +17,8 @@ vdis     dissrc  0      0
 vrefsrc  refsrc  0      1.2
 rload    vhvl    0      {rload}
 
-* The chain fills within 1 us of full-rate pumping at 20 uA and less, and
-* needs 2 us with 30 uA drawn (design note 4.13). The figures come from
-* 1 us to 11 us after release.
-.param hold={rload < 300e3 ? 2e-6 : 1e-6}
+* The figures come from 1 us to 11 us after release. A hold of 1 us left
+* VHV still settling 2 us after release (design note 4.13).
 .save v(vhv) v(vdd) v(en) v(prectl) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
 .tran 5n {hold+11.6e-6} uic
 .control

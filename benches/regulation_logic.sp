@@ -15,8 +15,10 @@ vsup_m   vdd_m   0      {vdd}
 vclk     clksrc  0      pulse(0 {vdd} 20n {clk_edge} {clk_edge} {25e-9-clk_edge} 50n)
 rclk_t   clksrc  clk_t  500
 rclk_m   clksrc  clk_m  500
-ven      en      0      pwl(0 0 5n 0 6n {vdd})
-vdis     dis     0      0
+ven      ensrc   0      pwl(0 0 5n 0 6n {vdd})
+vdis     dissrc  0      0
+ren      ensrc   en     1k
+rdis     dissrc  dis    1k
 vwant    wantsrc 0      pwl(0 0 233n 0 234n {vdd} 383n {vdd} 384n 0)
 rwant_t  wantsrc want_t 200
 rwant_m  wantsrc want_m 200
@@ -36,7 +38,8 @@ crun_m   run_m   0      30f
 
 * A largest step of 0.1 ns keeps the transistor flops' own events in
 * order at 3 ns clock edges, and its charges are within 2 % of a 20 ps
-* step (design note 4.13).
+* step (design note 4.13). The logic's inputs other than want are static
+* after 6 ns, so en and dis are shared by both views.
 .tran 0.1n 400n 0 0.1n uic
 .control
 set wr_singlescale

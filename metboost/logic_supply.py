@@ -113,15 +113,13 @@ def charges(folder, vdd):
 
 def current(folder, t, pclk, vdd, start, stop):
     """Mean current the modelled cells draw over a run's window, in A."""
+    path = Path(folder) / "run.sp"
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    if not is_mixed(path.read_text()):
+        raise MeasureError(f"the run places no {MIXED_TOP}, so its logic "
+                           "current is in idd already")
     per_period, per_edge = charges(folder, vdd)
     periods = (stop - start) * CLOCK_HZ
     count = edges(t, pclk, 0.5 * vdd, start, stop)
     return (periods * per_period + count * per_edge) / (stop - start)
-
-
-def run_is_mixed(folder):
-    path = Path(folder) / "run.sp"
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    return is_mixed(path.read_text())
-

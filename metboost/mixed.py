@@ -12,7 +12,9 @@ Every other cell, and so every cell with a pin on the comparator output
 or driving a port, stays the kit's transistors. Each net that crosses
 into the models keeps the input capacitance of the pins it lost, from
 the kit's Liberty, and each model output that a kept cell reads comes
-back through a bridge with the edge of the flop's output.
+back through a bridge with the edge of the flop's output. The bridges
+swing to the bench's vdd parameter, not to the supply net, so the view
+suits benches whose supply stands still while the logic runs.
 """
 
 import re

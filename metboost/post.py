@@ -48,19 +48,15 @@ def regulation_window(columns):
 
 
 def regulation(folder):
-    mixed = logic_supply.run_is_mixed(folder)
-    names = [TIME, VHV, VDD, EN, RELEASE, IDD, ILOAD]
     cols = read_table(os.path.join(folder, "regulation.txt"),
-                      names + ([PCLK] if mixed else []))
+                      [TIME, VHV, VDD, RELEASE, IDD, ILOAD, PCLK])
     t = cols[TIME]
     start, stop = regulation_window(cols)
     vmax, vmin = measure.extremes(t, cols[VHV], start, stop)
     # The skip flops of the mixed-mode logic draw their supply charge
     # in a transistor run of the logic at the same corner.
-    logic = 0.0
-    if mixed:
-        logic = logic_supply.current(folder, t, cols[PCLK],
-                                     float(cols[VDD].max()), start, stop)
+    logic = logic_supply.current(folder, t, cols[PCLK],
+                                 float(cols[VDD].max()), start, stop)
     idd = cols[IDD] + logic
     return {
         "vhv_max_v": vmax,

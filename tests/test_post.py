@@ -13,19 +13,21 @@ from metboost.benchdata import read_table
 from metboost.measure import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-HEADER = ["time", "v(vhv)", "v(vdd)", "v(en)", "v(prectl)", "i(vidd)",
-          "i(viload)"]
-
-
 def write_table(path, columns):
-    data = np.column_stack([columns[name] for name in HEADER])
+    data = np.column_stack(list(columns.values()))
     with open(path, "w") as handle:
-        handle.write(" ".join(HEADER) + "\n")
+        handle.write(" ".join(columns) + "\n")
         for row in data:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def place_run(folder, case="regulation_run.sp"):
+@pytest.fixture(autouse=True)
+def idle_logic(monkeypatch):
+    """A logic that draws no charge, unless a test says otherwise."""
+    monkeypatch.setattr(logic_supply, "charges", lambda folder, vdd: (0, 0))
+
+
+def place_run(folder, case="regulation_run_mixed.sp"):
     shutil.copy(os.path.join(CASES, case), folder / "run.sp")
 
 
@@ -40,7 +42,8 @@ def synthetic_regulation(t_en=0.5e-6, ripple=0.08, mean=7.52,
     vhv = np.where(t < t_en + 2e-6, 1.8, vhv)
     return {"time": t, "v(vhv)": vhv, "v(vdd)": vdd, "v(en)": en,
             "v(prectl)": held, "i(vidd)": np.full_like(t, idd),
-            "i(viload)": np.full_like(t, iload)}
+            "i(viload)": np.full_like(t, iload),
+            "v(xdut.pclk)": np.zeros_like(t)}
 
 
 def test_regulation_figures(tmp_path):
@@ -58,19 +61,14 @@ def test_regulation_figures(tmp_path):
 
 
 def test_mixed_run_adds_the_logic_current(tmp_path, monkeypatch):
-    place_run(tmp_path, "regulation_run_mixed.sp")
+    place_run(tmp_path)
     columns = synthetic_regulation()
     # pclk toggles every 25 ns from 7 to 9 us: 80 edges in the window
     t = columns["time"]
     toggles = np.floor((t - 7e-6) / 25e-9)
     busy = (t > 7e-6) & (t < 9e-6)
     columns["v(xdut.pclk)"] = np.where(busy & (toggles % 2 == 0), 1.8, 0.0)
-    header = HEADER + ["v(xdut.pclk)"]
-    data = np.column_stack([columns[name] for name in header])
-    with open(tmp_path / "regulation.txt", "w") as handle:
-        handle.write(" ".join(header) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_table(tmp_path / "regulation.txt", columns)
     monkeypatch.setattr(logic_supply, "charges",
                         lambda folder, vdd: (50e-15, 20e-15))
     figures = post.regulation(str(tmp_path))
@@ -80,6 +78,13 @@ def test_mixed_run_adds_the_logic_current(tmp_path, monkeypatch):
     assert figures["idd_ua"] == pytest.approx(250.0 + logic * 1e6, rel=1e-3)
     assert figures["efficiency_pct"] == pytest.approx(
         7.52 * 20e-6 / (1.8 * (250e-6 + logic)) * 100, rel=2e-3)
+
+
+def test_run_of_the_transistor_logic_fails(tmp_path):
+    place_run(tmp_path, "regulation_run.sp")
+    write_table(tmp_path / "regulation.txt", synthetic_regulation())
+    with pytest.raises(MeasureError):
+        post.regulation(str(tmp_path))
 
 
 def test_regulation_without_run_deck_fails(tmp_path):
@@ -118,8 +123,7 @@ def test_powerdown_figures(tmp_path):
     idd = np.where(t < t_off, 200e-6, 1.5e-6)
     write_table(tmp_path / "powerdown.txt", {
         "time": t, "v(vhv)": vhv, "v(vdd)": vdd, "v(en)": en,
-        "v(prectl)": np.zeros_like(t), "i(vidd)": idd,
-        "i(viload)": np.zeros_like(t)})
+        "i(vidd)": idd, "i(viload)": np.zeros_like(t)})
     figures = post.powerdown(str(tmp_path))
     assert figures["fall_us"] == pytest.approx(5.2 / 4, rel=2e-3)
     assert figures["rest_mv"] == pytest.approx(30.0, abs=0.1)
@@ -132,7 +136,7 @@ def test_powerdown_with_short_hold_fails(tmp_path):
     one = np.ones_like(t)
     write_table(tmp_path / "powerdown.txt", {
         "time": t, "v(vhv)": 1.8 * one, "v(vdd)": 1.8 * one, "v(en)": en,
-        "v(prectl)": 0 * one, "i(vidd)": 1e-6 * one, "i(viload)": 0 * one})
+        "i(vidd)": 1e-6 * one, "i(viload)": 0 * one})
     with pytest.raises(MeasureError):
         post.powerdown(str(tmp_path))
 

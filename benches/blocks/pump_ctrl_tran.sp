@@ -28,7 +28,7 @@ rcharge charge 0      1e15
 * 20 MHz clock with rising edges at 10 ns + k x 50 ns, each input behind
 * a driver impedance. A row may give the clock slower edges.
 .param clk_edge=0.5n
-vclk   clk_src  0 pulse(0 {vdd} 10n {clk_edge} {clk_edge} {25n-clk_edge} 50n)
+vclk   clk_src  0 pulse(0 {vdd} 10n {clk_edge} {clk_edge} {25e-9-clk_edge} 50n)
 ven    en_src   0 pwl(0 0 999.75n 0 1000.25n {vdd} 2199.75n {vdd} 2200.25n 0
 +                     3009.75n 0 3010.25n {vdd})
 vdis   dis_src  0 pwl(0 0 1699.75n 0 1700.25n {vdd} 1899.75n {vdd} 1900.25n 0)
