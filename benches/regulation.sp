@@ -18,7 +18,8 @@ vrefsrc  refsrc  0      1.2
 rload    vhvl    0      {rload}
 
 * The figures come from 1 us to 11 us after release. A hold of 1 us left
-* VHV still settling 2 us after release (design note 4.13).
+* VHV still settling 2 us after release (design note 4.13), so the hold
+* of the precharge stays 2 us.
 .save v(vhv) v(vdd) v(en) v(prectl) i(vidd) i(viload) v(xdut.ph1) v(xdut.xchain.a4) v(xdut.pclk)
 .tran 5n {hold+11.6e-6} uic
 .control

@@ -24,7 +24,7 @@ the kit's devices, and the control logic is SystemVerilog mapped to
 sky130_fd_sc_hd. The pump chain is drawn, in 107,790 um2.
 
 Unless a table says otherwise, each figure below comes from the clean-clone
-CI run of commit e7b557f (``make test``, 2026-12-22), and is one of three
+CI run of commit 66502fe on two cores (``make test``, 2026-12-22), and is one of three
 kinds:
 
 * extracted: the whole circuit with the pump chain extracted from its
@@ -103,8 +103,8 @@ en at power-up                     low, or dis high, once VDD is valid
 
 5.1 Regulation
    The regulation bench draws its load through a resistor from a 50 pF
-   output, holds VHV at 7.4 V for 1 us after enable (2 us with 30 uA
-   drawn) and takes its figures over 10 us from 1 us after the hold. Its
+   output, holds VHV at 7.4 V for 2 us after enable and takes its figures
+   over 10 us from 1 us after the hold. Its
    skip flops run as event-driven models, and their supply current, taken
    from the logic's transistors at the same corner, is included. The highest and lowest VHV are the mean
    plus or minus 3 sigma of 5 fixed-seed mismatch samples at 0 and 20 uA.
@@ -113,18 +113,18 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  =======  =======  =======
    Figure                                      Limit             tt       ss_cold  ff_hot
    ==========================================  ================  =======  =======  =======
-   VHV highest, 0 and 20 uA                    at most 7.8 V     7.695 V  7.684 V  7.715 V
-   VHV lowest, 0 and 20 uA                     at least 7.2 V    7.330 V  7.342 V  7.316 V
+   VHV highest, 0 and 20 uA                    at most 7.8 V     7.695 V  7.683 V  7.710 V
+   VHV lowest, 0 and 20 uA                     at least 7.2 V    7.333 V  7.335 V  7.322 V
    VHV lowest with 30 uA at 7.2 V              at least 7.2 V    7.443 V  7.458 V  7.436 V
-   Regulation error at 20 uA                   at most 4 %       0.61 %   0.55 %   0.82 %
-   Ripple at 20 uA, peak to peak               at most 150 mV    74 mV    49 mV    104 mV
-   Efficiency at 20 uA                         at least 15 %     32.9 %   31.4 %   28.6 %
-   Supply current at 20 uA                     at most 800 uA    253 uA   294 uA   266 uA
+   Regulation error at 20 uA                   at most 4 %       0.59 %   0.55 %   0.67 %
+   Ripple at 20 uA, peak to peak               at most 150 mV    71 mV    48 mV    93 mV
+   Efficiency at 20 uA                         at least 15 %     32.7 %   31.5 %   28.6 %
+   Supply current at 20 uA                     at most 800 uA    255 uA   293 uA   266 uA
    ==========================================  ================  =======  =======  =======
 
    The supply current limit applies at tt. With 3 ns clock edges at
-   ss_cold and 20 uA, the regulation error is 0.54 % and the ripple
-   50 mV, against 4 % and 150 mV in the project's own rows.
+   ss_cold and 20 uA, the regulation error is 0.55 % and the ripple
+   48 mV, against 4 % and 150 mV in the project's own rows.
 
 5.2 Start-up and power-down
    Start-up runs from a drained chain into 50 pF and 375 kOhm, and
@@ -306,7 +306,7 @@ en at power-up                     low, or dis high, once VDD is valid
 
 7.2 Regulation
    The plot below shows the typical regulation run at 20 uA, with VHV held
-   for the first 1 us after enable, and the ph1 phase and pump node A4 in skip mode over
+   for the first 2 us after enable, and the ph1 phase and pump node A4 in skip mode over
    the last microsecond (``make regulation``, extracted, tt).
 
    .. image:: regulation_tt.png

@@ -1012,56 +1012,76 @@ showed them.
    and 0.6 % lower (an earlier deck of four periods each, tt). The post
    script fails the run if the two views disagree on a pclk edge.
 
-   The hold of note 4.9 is now set by the load. The chain fills within
-   1 us at 20 uA and less (note 4.9), and only the 30 uA runs keep the
-   2 us hold. The window still spans 10 us, and it is taken from 1 us
-   after the hold switch opens, which the post script finds on the
-   switch's control node.
+   The table below compares the new bench (mixed logic) with the bench of
+   commit 23e5b33 (kit cells) and with a reference (kit cells, trtol 1,
+   largest step 0.5 ns), all held for 2 us, at 20 uA. The window is taken
+   from 1 us after the hold switch opens, which the post script finds on
+   the switch's control node, and spans 10 us as before. A packet is one
+   pclk edge, a burst is a run of pclk edges less than 30 ns apart, and
+   the burst columns count the bursts of one, two, three and four packets
+   in the window. Short gaps are pclk edges less than 20 ns apart, the
+   short phases of note 4.8.
 
-   The table below compares the new bench (held 1 us, mixed logic) with
-   the bench of commit 23e5b33 (held 2 us, kit cells) and with references
-   (kit cells, trtol 1, largest step 0.5 ns) held for the same time, at
-   20 uA. A packet is one pclk edge, a burst is a run of pclk edges less
-   than 30 ns apart, and the burst columns count the bursts of one, two,
-   three and four packets in the window. Short gaps are pclk edges less
-   than 20 ns apart, the short phases of note 4.8.
+   =======  ==========  ========  ======  ========  ==========  ===========  =====
+   Corner   Bench       VHV mean  Ripple  Idd       Efficiency  Bursts of    Short
+                                                                1/2/3/4      gaps
+   =======  ==========  ========  ======  ========  ==========  ===========  =====
+   tt       23e5b33     7.4932 V  84 mV   257.8 uA  32.32 %     3/40/11/1    4
+   tt       new         7.4930 V  71 mV   255.2 uA  32.66 %     0/39/13/0    0
+   tt       reference   7.4934 V  69 mV   254.4 uA  32.76 %     0/39/13/0    0
+   ff_hot   23e5b33     7.4986 V  114 mV  268.5 uA  28.28 %     1/33/1/10    19
+   ff_hot   new         7.4987 V  93 mV   265.6 uA  28.59 %     2/45/0/0     0
+   ff_hot   reference   7.5001 V  92 mV   260.7 uA  29.13 %     1/45/0/0     0
+   =======  ==========  ========  ======  ========  ==========  ===========  =====
 
-   =======  ====================  ========  ======  ========  ==========  ===========  =====
-   Corner   Bench                 VHV mean  Ripple  Idd       Efficiency  Bursts of    Short
-                                                                          1/2/3/4      gaps
-   =======  ====================  ========  ======  ========  ==========  ===========  =====
-   tt       23e5b33, held 2 us    7.4932 V  84 mV   257.8 uA  32.32 %     3/40/11/1    4
-   tt       reference, held 2 us  7.4934 V  69 mV   254.4 uA  32.76 %     0/39/13/0    0
-   tt       new, held 1 us        7.4927 V  74 mV   253.1 uA  32.92 %     1/35/15/0    0
-   tt       reference, held 1 us  7.4929 V  74 mV   252.4 uA  33.02 %     1/35/15/0    0
-   ff_hot   23e5b33, held 2 us    7.4986 V  114 mV  268.5 uA  28.28 %     1/33/1/10    19
-   ff_hot   reference, held 2 us  7.5001 V  92 mV   260.7 uA  29.13 %     1/45/0/0     0
-   ff_hot   new, held 1 us        7.4979 V  104 mV  265.8 uA  28.55 %     0/46/0/0     0
-   ff_hot   reference, held 1 us  7.4968 V  110 mV  268.3 uA  28.28 %     0/47/0/0     0
-   =======  ====================  ========  ======  ========  ==========  ===========  =====
+   The new figures come from the 2-core CI run of commit 66502fe. Against
+   the bench of 23e5b33 the mean of VHV moved by 0.2 and 0.1 mV, the
+   supply current by -1.0 % and -1.1 % and the efficiency by 1.0 % and
+   1.1 % of itself, all within 5 mV and 3 %. The ripple fell by 16 % at
+   tt and 19 % at ff_hot, which the packets per burst explain. The old
+   bench's short gaps, 4 at tt and 19 at ff_hot, made bursts of four
+   packets, where the new bench bursts as the reference does: the same
+   counts at tt, and at most two packets at ff_hot. The new ripple is
+   within 2.5 and 0.7 mV of the reference's. With the 2 us hold VHV first
+   reached its window mean within 0.7 us of release in every run but two
+   ff_hot samples at no load and ss_cold at 30 uA, 1.2 to 1.3 us after
+   it, as with the old bench. The skip flops no longer flip between clock edges in the
+   regulation bench, because they are event-driven. The mismatch samples
+   of the new bench are other draws than those of 23e5b33: sample 3 at tt
+   and no load regulates between 7.55 and 7.60 V there against 7.41 and
+   7.45 V before, which points to the seeded draws falling on other
+   devices once the netlist holds 68 fewer MOS. The rows under mismatch
+   therefore take five new samples.
 
-   Against the bench of 23e5b33 the mean of VHV moved by 0.5 and 0.7 mV,
-   the supply current by -1.8 % and -1.0 % and the efficiency by 1.9 % and
-   1.0 % of itself, all within 5 mV and 3 %. The ripple fell by 13 % at tt
-   and 9 % at ff_hot. At tt the old bench's four short gaps made one
-   burst of four packets, where the new bench and both references burst
-   at most three times, and the new bench reads within 0.5 mV of the
-   reference held for the same time. At ff_hot the old bench's 19 short
-   gaps made ten bursts of four packets, where the new bench and both
-   references burst at most twice. The two references differ by 18 mV of
-   ripple only through the window, so the peak to peak is the worst burst
-   that a window happens to hold, and the new bench reads 6 mV under the
-   reference of its own window. The skip flops no longer flip between
-   clock edges in the regulation bench, because they are event-driven.
+   A hold of 1 us below 30 uA was tried for a further saving. Its means,
+   supply currents and efficiencies at tt and ff_hot stayed within the
+   tolerances above, and its run at tt cost 0.70 of that of 23e5b33 in
+   the way given below. The regulation waveforms of its CI run showed
+   VHV still settling into the window. At ff_hot, and in three of the five
+   samples at tt and no load, VHV first reached its window mean 0.8 to
+   2.2 us after release, stepping up one burst at a time, where the 2 us
+   hold took at most 0.7 us but for ss_cold at 30 uA. The lowest point of
+   the window then fell in its first 1.3 us, 10 to 27 mV under the lowest
+   point of the rest, and a reference held for 1 us read 110 mV of ripple
+   at ff_hot against 92 mV held for 2 us. Such figures read the approach
+   and not regulation, so the hold stays 2 us for every load. Why the
+   approach steps was not traced further.
 
    The cost was taken with both decks as ``signoff sim`` wrote them at
    tt and 20 uA, each with its post script, run in turn three times on
-   the 8 cores with nothing else running: 58.2 CPU-s for the new bench
-   against 82.8 CPU-s for that of 23e5b33, medians of whole-process
-   times, a ratio of 0.70 (0.66 to 0.74 pair by pair). The new run takes
-   16084 time points against 17561, and its post script 5.2 s of the
-   58.2 s. The first cut, with the 2 us hold and a logic deck of 680 ns
-   in place of 400 ns, gave a ratio of 0.86 in the same way.
+   one core with the 2-core CI run of the same commit beside it: 65.1
+   CPU-s for the new bench against 78.5 CPU-s for that of 23e5b33,
+   medians of whole-process times, a ratio of 0.83 (0.79 to 0.84 pair by
+   pair), against 0.75 asked. The three attempts are recorded here: the
+   mixed logic with a logic deck of 680 ns gave 0.86, the same with the
+   1 us hold 0.70, rejected for the settling above, and the mixed logic
+   with the 400 ns logic deck 0.83. The post script's logic deck takes
+   about 5 s of the 65 s. What is left is the hold, about 4900 of the
+   18600 time points at full-rate pumping, and the 245 MOS that stay
+   transistors at every point. A shorter hold needs the chain and divider
+   started near their settled levels (initial conditions for every pump,
+   boost and middle node at each corner and sample), which was not tried,
+   so the 0.75 stays open in signoff/pending as regulation_cost.
 
    A 25.5 us run at ss_cold and 20 uA (25 us after enable, the length of
    note 4.12, with the 2 us hold) took 172 CPU-s and 301462 iterations
@@ -1100,10 +1120,11 @@ showed them.
 
    The circuit is right and the step was wrong, so the benches were
    mended. The regulation bench takes the skip flops as event-driven
-   models (note 4.13). Its run at ss_cold with 3 ns edges reads 7.459 to
-   7.509 V, 49.8 mV of ripple and a mean of 7.4854 V, against 7.459 to
-   7.507 V, 48.8 mV and 7.4851 V for the reference held for the same
-   1 us, and its supply current is 0.9 % under the reference's. The
+   models (note 4.13). Its run at ss_cold with 3 ns edges (2-core CI run
+   of commit 66502fe) reads 7.459 to 7.506 V, 47.6 mV of ripple and a
+   mean of 7.4856 V, against 7.459 to 7.506 V, 47.2 mV and 7.4849 V for
+   the reference held for the same 2 us, and its supply current is 0.2 %
+   under the reference's. The
    pump_ctrl_tran bench runs the kit's cells with trtol 1 and a largest
    step of 0.5 ns, takes the clock edge as a parameter, and counts wrong
    pclk edges over ten periods with want high (pclk_miss). At 3 ns edges
@@ -1114,53 +1135,46 @@ showed them.
    times the reference at tt and ss_cold.
 
 4.15 CI time with the cheaper regulation run
-   A clean-clone .ci/run of commit e7b557f was run with an empty HOME and
-   CI set, on all 8 cores with nothing else running, and its time was
-   taken as the wall time and the user and system time of all its
-   processes. It exited 0 in 630 s and 4401 CPU-s, that is 10.5 minutes
-   and 73.3 CPU minutes. metboost ended SIGNOFF OPEN on thin_oxide alone
-   and pump SIGNOFF PASS, pytest passed its 158 cases, and both
-   configurations caught their two faults. The table below gives the wall
-   time of the whole-circuit runs, with eight runs sharing the cores.
+   A clean-clone .ci/run of commit 66502fe was run on two of the eight
+   cores (``taskset -c 0,1``, so that each configuration ran two
+   simulations at a time), with an empty HOME, CI set and nothing else
+   running, and its time was taken as the wall time and the user and
+   system time of all its processes. It exited 0 in 1960 s and 3842 CPU-s,
+   that is 32.7 minutes and 64.0 CPU minutes, against the 85 minutes that
+   CI must keep before the output level and the negative pump land.
+   metboost ended SIGNOFF OPEN on thin_oxide alone and pump SIGNOFF PASS,
+   pytest passed its 159 cases, and both configurations caught their two
+   faults. The same commit's clean-clone run on all 8 cores, in the same
+   way, exited 0 in 629 s and 4411 CPU-s (10.5 minutes and 73.5 CPU
+   minutes) with the same figures, byte for byte. The table below gives the wall time of the
+   whole-circuit runs of the two-core run, with two runs sharing each
+   core.
 
    ==========  ====  ===========  ======  =======
    Bench       Runs  Length       Mean    Longest
    ==========  ====  ===========  ======  =======
-   regulation  37    12.6 us      65 s    150 s
-   startup     3     15.6 us      163 s   242 s
-   stress      3     21 us        185 s   227 s
-   powerdown   3     14.6 us      56 s    63 s
+   regulation  37    13.6 us      60 s    117 s
+   startup     3     15.6 us      135 s   186 s
+   stress      3     21 us        141 s   171 s
+   powerdown   3     14.6 us      38 s    43 s
    ==========  ====  ===========  ======  =======
 
-   The regulation runs carry 12.6 us where 30 uA is not drawn and 13.6 us
-   where it is, and the mean leaves out the post script's logic deck of
-   about 5 s a run.
-
-   A clean-clone run of commit b2d5938, which differs from e7b557f only in
-   the README and the datasheet, was made on two of the eight cores
-   (``taskset -c 0,1``, so that each configuration ran two simulations at
-   a time), with an empty HOME, CI set and nothing else running. It exited
-   0 in 1970 s and 3864 CPU-s, that is 32.8 minutes and 64.4 CPU minutes,
-   against the 85 minutes that CI must keep before the output level and
-   the negative pump land. Its figures are byte for byte those of the
-   eight-core run, and its regulation runs took 55 s on average.
-
+   The mean leaves out the post script's logic deck of about 5 s a run.
    The machine ran the same work more than twice as fast as on the day of
    note 4.11, so the 100.7 minutes of that note are no measure of the
-   change. A clean-clone run of commit 23e5b33 on two cores after the run
-   above took 34.6 minutes and 68.7 CPU minutes. The two commits were then
-   run side by side, from clean clones started together, each on two cores
-   of its own (``taskset -c 0,1`` and ``2,3``): b2d5938 took 2043 s and
-   4013 CPU-s, and 23e5b33 took 2377 s and 4712 CPU-s, that is 34.0
-   against 39.6 minutes and 66.9 against 78.5 CPU minutes, a ratio of
-   0.86 and 0.85. Single regulation decks of those CI runs, repeated side
-   by side in ngspice alone, took 0.48 to 0.54 of the CPU of 23e5b33 at
-   no load and 0.68 at ss_cold and 20 uA, and the clock rows, the pump_ctrl_tran bench at
-   three corners and the post script's logic decks take back part of the
-   saving. A last clean-clone run of commit 01531db, whose post script
-   counts pclk edges with the shared crossing helper, exited 0 on all 8
-   cores in 535 s and 3787 CPU-s (8.9 minutes and 63.1 CPU minutes) with
-   the same figures.
+   change. Earlier commits of this change, with the 1 us hold that note
+   4.13 rejects, were measured the same way. e7b557f took 630 s and
+   4401 CPU-s on 8 cores, b2d5938 1970 s and 3864 CPU-s on 2, and 01531db
+   535 s and 3787 CPU-s on 8. A run of 23e5b33 on 2 cores took 34.6
+   minutes and 68.7 CPU minutes, and b2d5938 and 23e5b33 run side by
+   side from clean clones started together, each on two cores of its own
+   (``taskset -c 0,1`` and ``2,3``), took 34.0 against 39.6 minutes and
+   66.9 against 78.5 CPU minutes. Single regulation decks of those runs,
+   repeated side by side in ngspice alone, took 0.48 to 0.54 of the CPU
+   of 23e5b33 at no load and 0.68 at ss_cold and 20 uA, part of it from
+   the 1 us hold. The clock rows, the pump_ctrl_tran bench at three
+   corners and the post script's logic decks take back part of the
+   saving.
 
    The figures of the benches that did not change moved a little. The
    harness's clock is now written with its edge as a parameter, and the

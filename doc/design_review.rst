@@ -482,11 +482,12 @@ design notes 4.13 and 4.14.
      - The proxy ran at trtol 1, which ngspice sets for any circuit with
        an XSPICE device. The regulation bench takes the skip flops and
        their clock gate as XSPICE models with xtrtol 7, keeps the kit's
-       cells at every pin of an analog block, adds the models' supply
-       current from a transistor run of the logic at the same corner, and
-       holds VHV for 1 us below 30 uA. Its run at tt and 20 uA costs 0.70
-       of that of commit 23e5b33, with the figures within the study's
-       tolerances (design note 4.13).
+       cells at every pin of an analog block, and adds the models' supply
+       current from a transistor run of the logic at the same corner. Its
+       run at tt and 20 uA costs 0.83 of that of commit 23e5b33, with the
+       figures within the study's tolerances, against 0.75 asked; a 1 us
+       hold reached 0.70 but read VHV still settling (design note 4.13).
+       The cost stays open as regulation_cost.
      - Study of design note 4.13 at tt and ff_hot; cost measured side by
        side; clean-clone CI runs on 2 and 8 cores (design note 4.15).
    * - V5

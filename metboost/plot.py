@@ -28,7 +28,7 @@ def plot(folder, output):
     whole.set_xlabel("time (us)")
     whole.set_ylabel("V")
     whole.legend(loc="lower right", fontsize=8)
-    whole.set_title("metboost regulation bench, tt, 20 uA, VHV held to 1.5 us")
+    whole.set_title("metboost regulation bench, tt, 20 uA, VHV held to 2.5 us")
 
     end = t_us[-1]
     keep = t_us > end - 1.0

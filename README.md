@@ -32,15 +32,14 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from
-the clean-clone `make test` run of commit e7b557f on 2026-12-22 (signoff
-1.6c). The datasheet, `doc/datasheet.rst`, gives the same figures with the
+the clean-clone `make test` run of commit 66502fe on two cores on
+2026-12-22 (signoff 1.6c). The datasheet, `doc/datasheet.rst`, gives the same figures with the
 blocks' own and the model's. The pump chain is
 the netlist extracted from its layout. Every other block is simulated from
 its schematic with estimated wire loads, as the specification intends. The regulation rows under mismatch take the mean
 plus or minus 3 sigma of 5 fixed-seed samples at 0 and 20 uA. The
-regulation bench holds VHV at 7.4 V for the first 1 us after enable (2 us
-with 30 uA drawn) and takes its figures over 10 us from 1 us after the
-hold. It runs the skip flops of the logic as event-driven models, with
+regulation bench holds VHV at 7.4 V for the first 2 us after enable and
+takes its figures over 10 us from 1 us after the hold. It runs the skip flops of the logic as event-driven models, with
 the kit's cells at every pin of an analog block, and adds their supply
 current from a transistor run of the logic at the same corner (design
 note 4.13). The
@@ -51,13 +50,13 @@ a tight reference chose (design note 4.6).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
-| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.695 V | 7.684 V | 7.715 V |
-| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.330 V | 7.342 V | 7.316 V |
+| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.695 V | 7.683 V | 7.710 V |
+| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.333 V | 7.335 V | 7.322 V |
 | VHV lowest at 30 uA | at least 7.2 V | 7.443 V | 7.458 V | 7.436 V |
-| Regulation error at 20 uA | at most 4 % | 0.61 % | 0.55 % | 0.82 % |
-| Ripple at 20 uA | at most 150 mV (60 stretch) | 74 mV | 49 mV | 104 mV |
-| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.9 % | 31.4 % | 28.6 % |
-| Supply current at 20 uA | at most 800 uA at tt | 253 uA |  |  |
+| Regulation error at 20 uA | at most 4 % | 0.59 % | 0.55 % | 0.67 % |
+| Ripple at 20 uA | at most 150 mV (60 stretch) | 71 mV | 48 mV | 93 mV |
+| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.7 % | 31.5 % | 28.6 % |
+| Supply current at 20 uA | at most 800 uA at tt | 255 uA |  |  |
 | Enable to 90 % of the step | at most 10 us | 3.75 us | 7.58 us | 2.83 us |
 | Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.85 us | 0.82 us | 0.99 us |
 | VHV distance from VDD, disabled | at most 100 mV | 0.15 mV | 0.44 mV | 0.10 mV |
@@ -71,12 +70,12 @@ a tight reference chose (design note 4.6).
 | Merged divider model lag minus the 25 units' | within +-2 ns | -0.05 ns | 0.39 ns | -0.41 ns |
 | Merged divider model DC error minus the 25 units', at VHV | within +-1 mV | 0.13 mV | 0.13 mV | 0.23 mV |
 | Largest voltage across a 1.8 V device (own row) | at most 2.1 V | 2.04 V | 1.92 V | 2.32 V |
-| Regulation error at 20 uA, 3 ns clock edges (own row) | at most 4 % |  | 0.54 % |  |
-| Ripple at 20 uA, 3 ns clock edges (own row) | at most 150 mV |  | 50 mV |  |
+| Regulation error at 20 uA, 3 ns clock edges (own row) | at most 4 % |  | 0.55 % |  |
+| Ripple at 20 uA, 3 ns clock edges (own row) | at most 150 mV |  | 48 mV |  |
 | pclk edges missing or extra, logic alone, 3 ns clock edges (own row) | 0 | 0 | 0 | 0 |
 
-The stretch goals stand at an efficiency of 32.9 % at tt against 25 %
-(met) and a ripple of 74, 49 and 104 mV against 60 mV (met at ss_cold
+The stretch goals stand at an efficiency of 32.7 % at tt against 25 %
+(met) and a ripple of 71, 48 and 93 mV against 60 mV (met at ss_cold
 only). The regulation runs read the packets per burst of a tight
 reference, where the kit's flops under the default step had added bursts
 of four packets (design notes 4.8 and 4.13). The six rows that the specification wants
@@ -111,17 +110,15 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 | Setup and hold slack, slow corner (ss_n40C_1v60, 5 % derate) | at least 0 ns | 3.497 and 0.947 ns |
 | Setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 4.572 and 0.258 ns |
 
-A clean-clone `.ci/run` of commit b2d5938 on two of the eight cores
+A clean-clone `.ci/run` of commit 66502fe on two of the eight cores
 (`taskset -c 0,1`, as on a 2-core CI machine), with an empty HOME and
-nothing else running, exited 0 in 32.8 minutes and 64.4 CPU minutes,
+nothing else running, exited 0 in 32.7 minutes and 64.0 CPU minutes,
 against the 85 minutes that CI must keep before the output level and the
-negative pump land. On all 8 cores, a clean-clone run of commit e7b557f,
-which differs from it only in this README and the datasheet, took 10.5
-minutes and 73.3 CPU minutes with the same figures. Run side by side
-with a clean clone of commit 23e5b33, each on two cores of its own, it
-took 34.0 against 39.6 minutes and 66.9 against 78.5 CPU minutes. The
-regulation run at tt and 20 uA costs 0.70 of that of commit 23e5b33,
-measured side by side (design note 4.13). A 25 us whole-circuit run at
+negative pump land. On all 8 cores the same commit took 10.5 minutes and
+73.5 CPU minutes with the same figures. The regulation run at tt and 20 uA
+costs 0.83 of that of commit 23e5b33, measured side by side, against the
+0.75 asked, and stands open in `signoff/pending` as regulation_cost
+after three attempts (design note 4.13). A 25 us whole-circuit run at
 ss_cold took 172 CPU-s against its 3 CPU minutes, but the same work has
 run 2.5 times slower on other days, so the budget stays open in
 `signoff/pending` as cpu_budget.
@@ -135,7 +132,7 @@ attempts are in design notes 1.8, 1.15, and 2.11 with 3.9.
 ![Regulation at tt](doc/regulation_tt.png)
 
 The plot shows the typical regulation run at 20 uA (`make regulation`, same
-circuit): VHV held at 7.4 V for 1 us after enable and then regulating at
+circuit): VHV held at 7.4 V for 2 us after enable and then regulating at
 7.5 V, and, over the last microsecond, the ph1 clock phase and pump node
 A4 in skip mode.
 
