@@ -23,7 +23,7 @@ setup:
 # Generated files are rebuilt from source and must equal the committed ones.
 test: setup
 	$(MAKE) -B all
-	git diff --exit-code -- spice/pump_ctrl.spice spice/pump_ctrl_mixed.spice benches/stress_probes.inc
+	git diff --exit-code -- spice/pump_ctrl.spice spice/pump_ctrl_mixed.spice
 	$(MAKE) pytest signoff
 
 pytest:
@@ -109,9 +109,12 @@ model-sweep: all
 	$(PYTHON) -m metboost.sweep $(SWEEP_RUNS) doc/model_sweep.rst doc/model_sweep.png
 
 # ------------------------------------------------------------ stress probes
-probes: benches/stress_probes.inc
+# The stress bench includes the probes from build/, where every build
+# makes them afresh from the netlists.
+probes: $(BUILD)/stress_probes.inc
 
-benches/stress_probes.inc: $(filter-out spice/pump_ctrl.spice,$(wildcard spice/*.spice)) spice/pump_ctrl.spice metboost/stress.py
+$(BUILD)/stress_probes.inc: $(filter-out spice/pump_ctrl.spice,$(wildcard spice/*.spice)) spice/pump_ctrl.spice metboost/stress.py
+	mkdir -p $(BUILD)
 	$(PYTHON) -m metboost.stress probes $(sort $(wildcard spice/*.spice)) > $@.tmp
 	mv $@.tmp $@
 

@@ -20,5 +20,5 @@ vrefsrc  refsrc  0      1.248
 rload    vhvl    0      1e12
 
 .tran 5n 21u uic
-.include benches/stress_probes.inc
+.include build/stress_probes.inc
 .end

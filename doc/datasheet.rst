@@ -141,8 +141,15 @@ en at power-up                     low, or dis high, once VDD is valid
    ==========================================  ================  ========  ========  ========
 
    The disabled supply current is that of the circuit alone, the bench's
-   bias source excluded, and lies within the simulator's current
-   resolution of zero.
+   bias source excluded. It reads negative at tt and ss_cold because the
+   pump nodes, left above VDD when the clock stops, are still draining
+   into VHV at the end of the run. VHV then sits 0.1 to 0.5 mV above VDD
+   and returns that charge to the supply through the pull device of the
+   discharge stage (XMP3) at a few tens of nA, more than the parked
+   circuit draws. A powerdown run at tt with the bench's source currents
+   printed (2026-12-22) read -12.8 nA into VDD over the last 2 us, with
+   VHV 0.16 mV above VDD, 4.3 nA through the clock source and under
+   0.1 nA through each other source.
 
 5.3 Device ratings
    The stress bench starts a drained chain at no load, toggles en during

@@ -1187,6 +1187,21 @@ showed them.
    clock line, and the start-up time at ss_cold moved from 7.51 to 7.58 us
    and the largest gate-source voltage at tt from 4.33 to 4.27 V.
 
+4.16 A stress probe on a missing net
+   Each stress item was a let of a vector's extreme and an echo of the
+   variable. When a net had no vector, ngspice refused the let and kept
+   the variable's old value, so the echo filed the previous item's figure
+   under the new name and the run went on. The probe test's own bench had
+   such a case: its top instance tied the ready pin to ground, so the
+   item of the ready net repeated the value of the net before it and the
+   test passed. Each item is now set to 4.5e99 before its let, and the
+   stress script fails on any item left at that mark, naming it. The probe
+   test gives ready a net of its own, and a new case leaves one net of a
+   pair stack unsaved and expects the failure. A stress run at ss_cold
+   with the new probes (2026-12-22) read every item, and 1.92 V on the
+   thin-oxide row as before. The probes, about 3000 lines, are now made into build/ by
+   every build instead of being committed.
+
 5 Logic flow
 ============
 

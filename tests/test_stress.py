@@ -77,7 +77,8 @@ vref vref 0 3
 ven  en  0 0
 vvdd vdd 0 1.8
 .include {probes}
-xdut vdd 0 clk en 0 vref 0 vhv 0 metboost
+xdut vdd 0 clk en 0 vref 0 vhv ready metboost
+rready ready 0 1k
 .include {cells}
 .tran 10n 1u
 {control}
@@ -114,6 +115,35 @@ def test_probes_in_ngspice_give_known_maxima(tmp_path):
     # the inverter's pins: clk at 4 V against its ground pin
     assert values["vthin_max_v"] == pytest.approx(4.0, abs=1e-3)
     assert worst["vthin_max_v"] == "xdut.xlog"
+
+
+def test_probe_on_a_missing_net_fails(tmp_path):
+    deck = stress.probe_deck(fake_cells(), "* test")
+    # Leave xdut.xchain.a1 unsaved, so that ngspice has no vector for it and
+    # its let lines fail between the items of its neighbours.
+    save_lines = "\n".join(
+        " ".join(w for w in line.split() if w != "v(xdut.xchain.a1)")
+        for line in deck.splitlines() if line.startswith(".save"))
+    assert "v(xdut.xchain.a1)" in deck and "xchain.a1)" not in save_lines
+    control = deck[deck.index(".control"):]
+    (tmp_path / "probes.inc").write_text(save_lines + "\n")
+    cells = (tmp_path / "cells.spice")
+    cells.write_text(open(os.path.join(CASES, "stress_fake.spice")).read()
+                     + STAND_INS)
+    (tmp_path / "bench.sp").write_text(BENCH.format(
+        probes="probes.inc", cells="cells.spice", control=control))
+    subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, check=True,
+                   capture_output=True)
+    with pytest.raises(MeasureError, match="xdut.xchain.a1"):
+        stress.read_items(str(tmp_path / stress.ITEMS))
+
+
+def test_item_left_at_the_missing_mark_fails(tmp_path):
+    write_items(tmp_path / "items.txt", [
+        "# stress items", "node a 9.1 0.5", "node b 4.5E+99 4.5E+99",
+        "vgs m1 3.0", "cap c1 4.1", "thin x1 1.9", "# end 5"])
+    with pytest.raises(MeasureError, match="node b"):
+        stress.read_items(str(tmp_path / "items.txt"))
 
 
 def write_items(path, lines):
