@@ -21,9 +21,14 @@ out below zero, because the gate equaliser returns the boost stack's
 charge to the node each cycle. In skip mode the pump runs a share Io / I_open(Vreg) of the
 clock cycles. Every cycle it runs costs the charge of the node strays, the
 boost stacks, the phase nets and the drivers' own switching, while each
-coulomb delivered costs n + 1 from the supply whatever the duty. The
+coulomb delivered costs 1 + sum_k alpha_k from the supply whatever the
+duty. A phase driver supplies only alpha_k of each packet that its stage
+passes on, because the node's stray gives up the rest and takes it back
+from the stage below. The
 comparator's current is weighted by the duty between its two states, and
-the logic's own current, about 2 uA in the plan, is left out.
+the logic's own current, about 2 uA in the plan, is left out. The ripple
+and window take the comparator's delay and hysteresis as measured at the
+same corner, and refuse a pump that carries none.
 """
 
 import json
@@ -39,11 +44,6 @@ LOAD_A = 20e-6
 HEADROOM_LOAD_A = 31e-6
 OUTPUT_CAP_F = 50e-12 + 0.2e-12
 DIVIDER_GAIN = 25 / 4
-HYSTERESIS_V = 2.5e-3
-
-# The comparator delay is taken at the limit of its own rows at each
-# process corner, so the ripple figure is a bound rather than a fit.
-COMPARATOR_DELAY_S = {"tt": 30e-9, "ss": 45e-9, "ff": 20e-9}
 
 
 class ModelError(ValueError):
@@ -68,7 +68,8 @@ class Pump:
     i_comparator_on: float = 0.0    # comparator asking for charge, A
     i_comparator_off: float = 0.0   # comparator at rest over the window, A
     i_static_vhv: float = 0.0       # divider and discharge, A
-    delay: float = 30e-9            # comparator delay, s
+    delay: float = 0.0              # comparator delay on a falling tap, s
+    hysteresis: float = 0.0         # comparator hysteresis at the tap, V
     c_out: float = OUTPUT_CAP_F
     noise_vhv: float = 0.0          # rms at VHV, V (estimate)
 
@@ -86,7 +87,8 @@ class Pump:
             raise ModelError("a stage resistance is not positive")
         for name in ("q_cycle", "i_static_vdd",
                      "i_comparator_on", "i_comparator_off",
-                     "i_static_vhv", "delay", "noise_vhv"):
+                     "i_static_vhv", "delay", "hysteresis",
+                     "noise_vhv"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} is negative")
 
@@ -128,13 +130,17 @@ class Pump:
             return 1.0
         return min(1.0, self.output_current(load) / drive)
 
+    def charge_factor(self):
+        """Supply charge for each coulomb delivered, n + 1 without strays."""
+        return 1.0 + float(np.sum(self.alpha()))
+
     def supply_current(self, load, vreg=TARGET_V):
         """Mean supply current in regulation, bench bias excluded."""
         delivered = self.output_current(load)
         duty = self.duty(load, vreg)
         if duty >= 1.0:
             delivered = self.drive_a(vreg)
-        pumped = (self.stages + 1) * delivered
+        pumped = self.charge_factor() * delivered
         switching = duty * self.frequency * self.q_cycle
         # want is high for about the share of cycles that the pump runs
         comparator = duty * self.i_comparator_on \
@@ -146,6 +152,13 @@ class Pump:
                                                                     vreg))
 
     # -------------------------------------------------------- ripple
+    def band_v(self):
+        """Hysteresis band referred to VHV."""
+        if self.delay <= 0 or self.hysteresis <= 0:
+            raise ModelError("the comparator's delay and hysteresis are "
+                             "not measured")
+        return self.hysteresis * DIVIDER_GAIN
+
     def packet_v(self, vreg=TARGET_V):
         """Step of VHV from one chain's transfer in a burst."""
         return self.drive_a(vreg) / (2 * self.frequency) / self.c_out
@@ -159,8 +172,8 @@ class Pump:
         With noise, six times the rms noise at VHV is added as its
         peak-to-peak estimate.
         """
+        band = self.band_v()
         droop = self.output_current(load) / self.c_out * self.loop_delay()
-        band = HYSTERESIS_V * DIVIDER_GAIN
         ripple = band + self.packet_v(vreg) + droop
         if noise:
             ripple += 6 * self.noise_vhv
@@ -168,7 +181,7 @@ class Pump:
 
     def window_v(self, load, vreg=TARGET_V):
         """Highest and lowest VHV, with three times the rms noise."""
-        band = HYSTERESIS_V * DIVIDER_GAIN
+        band = self.band_v()
         droop = self.output_current(load) / self.c_out * self.loop_delay()
         high = vreg + band / 2 + self.packet_v(vreg) + 3 * self.noise_vhv
         low = vreg - band / 2 - droop - 3 * self.noise_vhv
@@ -204,10 +217,3 @@ def ideal_output_v(vdd, current, cs, stages=STAGES, frequency=CLOCK_HZ):
     """(n + 1) Vdd - n Io / (f Cs), the textbook Dickson output."""
     return (stages + 1) * vdd - stages * current / (frequency * cs)
 
-
-def comparator_delay(process):
-    try:
-        return COMPARATOR_DELAY_S[process]
-    except KeyError as error:
-        raise ModelError(f"no comparator delay for process {process}") \
-            from error

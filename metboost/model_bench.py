@@ -4,13 +4,17 @@
 # ----------------------------------------------------------------------
 """Command benches of the pump model, run by signoff at each corner.
 
-    python3 -m metboost.model_bench stage       model figures from the stage benches
-    python3 -m metboost.model_bench agreement   the same, and the whole circuit at 20 uA
+    python3 -m metboost.model_bench stage       model figures, and the drawn chain's drive
+    python3 -m metboost.model_bench agreement   model figures, and the whole circuit at 20 uA
+    python3 -m metboost.model_bench grid        model figures alone, for the sweep
 
-The stage deck runs the schematic stages, whose netlists carry no wiring,
-so the strays of each pump node and phase net are read from the
-extracted pump_chain in $SIGNOFF_NETLIST, and the top cell's wire
-estimates from spice/metboost.spice.
+The stage deck runs the schematic stages, whose netlists carry no wiring.
+The strays on each stage's boosted gate are read from the extracted
+pump_chain in $SIGNOFF_NETLIST and written into the stages that the deck
+runs. The strays of each pump node and phase net are read from the same
+netlist and added by the model, and the top cell's wire estimates come
+from spice/metboost.spice. Every mode measures the comparator's delay
+and hysteresis at its corner for the ripple figures.
 """
 
 import re
@@ -25,12 +29,26 @@ from metboost.measure import MeasureError
 
 STAGE_DECK = Path("benches/model/stage.sp")
 REGULATION_DECK = Path("benches/model/regulation.sp")
+COMPARATOR_DECK = Path("benches/blocks/comparator_delay.sp")
+DRIVE_DECK = Path("benches/blocks/pump_drive.sp")
 TOP_CELL = Path("spice/metboost.spice")
 
-# Fixture levels of the stage deck
+# Schematic stages that the stage deck runs, written with the boost-path
+# strays of the drawn chain under the same names
+STAGE_CELLS = {"pump_stage_single": Path("spice/pump_stage_single.spice"),
+               "pump_stage": Path("spice/pump_stage.spice"),
+               "pump_output": Path("spice/pump_output.spice")}
+DRAWN_STAGES = "stages_drawn.spice"
+
+# Fixture levels of the stage deck. The first run holds each path at the
+# levels below, and the second at the levels where the first run's lines
+# give the currents a chain carries in use (AIM_LOW_A and AIM_HIGH_A).
 BASE_V = 4.0
 ONE_STAGE_K = (0.2, 0.5)
 TWO_STAGE_K = (0.55, 1.2)
+AIM_LOW_A = 0.4 * model.HEADROOM_LOAD_A
+AIM_HIGH_A = 0.8 * model.HEADROOM_LOAD_A
+LEVEL_FLOOR = 0.05
 STATIC_VHV = 7.0
 OVER_VHV = 7.9
 PUMP_SLOPE = 1.0 / 20e-9
@@ -48,7 +66,11 @@ LOAD_BOOST_F = 9 * 33e-15
 # Stages 1 to 4 take single MIM units, 5 to 8 series pairs.
 SINGLE_STAGES = 4
 PHASES = ("ph1", "ph2", "ph3", "ph4")
+BOOST_PHASE = {"ph1": "ph4", "ph2": "ph3"}
 FIXED_NETS = ("vss", "vdd", "vhv")
+BOOST_NODE = re.compile(r"x[ab][1-8o]_(gate|bmid\d?)")
+SCHEMATIC_NET = re.compile(r"[ab][1-8]|x[ab][1-8o]_(gate|bmid\d?|pmid)")
+TRANSFER_W = 10.0
 LOAD_OHM = 375e3
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -84,6 +106,104 @@ def subckt_capacitors(path, cell):
     return caps
 
 
+def subckt_devices(path, cell):
+    """Kit devices of one subcircuit, as (terminals, model, width)."""
+    inside, devices, seen = False, [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, seen = True, True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        kit = [i for i, word in enumerate(words) if word.startswith("sky130")]
+        if not kit:
+            continue
+        width = 0.0
+        for word in words[kit[0] + 1:]:
+            if word.lower().startswith("w="):
+                width = spice_number(word[2:])
+        devices.append((words[1:kit[0]], words[kit[0]], width))
+    if not seen:
+        raise MeasureError(f"{path} defines no {cell}")
+    return devices
+
+
+def chain_names(netlist):
+    """Schematic names of the drawn chain's nets, found from its devices.
+
+    Where the layout does not match the schematic, as under a planted
+    schematic fault, the extracted nets keep names of the layout's own, so
+    each chain is followed from VDD through its 10 um transfer devices,
+    whose body is their input, and its MIM units.
+    """
+    transfers, mims = [], {}
+    for terminals, kit, width in subckt_devices(netlist, "pump_chain"):
+        if "nfet" in kit and len(terminals) == 4 \
+                and abs(width - TRANSFER_W) < 1e-3:
+            drain, gate, source, body = terminals
+            transfers.append((body, source if drain == body else drain,
+                              gate))
+        elif "cap_mim" in kit and len(terminals) == 2:
+            a, b = terminals
+            mims.setdefault(a, []).append(b)
+            mims.setdefault(b, []).append(a)
+
+    def after(net, skip=()):
+        found = [other for other in mims.get(net, []) if other not in skip]
+        if len(found) != 1:
+            raise MeasureError(f"the drawn chain's net {net} has "
+                               f"{len(found)} MIM units where one is drawn")
+        return found[0]
+
+    names = {}
+    starts = [t for t in transfers if t[0] == "vdd"]
+    if len(starts) != 2:
+        raise MeasureError(f"the drawn chain has {len(starts)} transfer "
+                           f"devices fed from vdd, not 2")
+    for start in starts:
+        chain = "a" if after(start[1]) == "ph1" else "b"
+        current = start
+        for stage in range(1, model.STAGES + 1):
+            _, out, gate = current
+            names[out] = f"{chain}{stage}"
+            names[gate] = f"x{chain}{stage}_gate"
+            if stage > SINGLE_STAGES:
+                names[after(out)] = f"x{chain}{stage}_pmid"
+                names[after(gate)] = f"x{chain}{stage}_bmid"
+            following = [t for t in transfers if t[0] == out]
+            if len(following) != 1:
+                raise MeasureError(f"stage {stage} of the drawn chain feeds "
+                                   f"{len(following)} transfer devices")
+            current = following[0]
+        _, out, gate = current
+        if out != "vhv":
+            raise MeasureError("the drawn chain's output stage does not "
+                               "reach vhv")
+        middle = after(gate)
+        names[gate] = f"x{chain}o_gate"
+        names[middle] = f"x{chain}o_bmid2"
+        names[after(middle, skip=(gate,))] = f"x{chain}o_bmid1"
+    for net, name in names.items():
+        if SCHEMATIC_NET.fullmatch(net) and net != name:
+            raise MeasureError(f"the drawn chain's net {net} sits where "
+                               f"the schematic has {name}")
+    return names
+
+
+def chain_capacitors(netlist):
+    """The chain's capacitors under the schematic's net names."""
+    names = chain_names(netlist)
+    return [(names.get(a, a), names.get(b, b), value)
+            for a, b, value in subckt_capacitors(netlist, "pump_chain")]
+
+
 def own_phase(chain, stage):
     odd = stage % 2 == 1
     if chain == "a":
@@ -98,9 +218,10 @@ def chain_strays(netlist):
     to its own pump phase (single units) or to its pair's middle node, from
     that middle node to the phase, from the middle node to anything else,
     and from the node to anything else. The first two add to the MIM units
-    they run beside, and the last two are strays.
+    they run beside, and the last two are strays. Couplings to a boosted
+    gate or a boost middle node are left to boost_strays.
     """
-    caps = subckt_capacitors(netlist, "pump_chain")
+    caps = chain_capacitors(netlist)
     shape = (2, model.STAGES)
     found = {key: np.zeros(shape) for key in
              ("node_phase", "node_middle", "middle_phase", "middle_stray",
@@ -112,6 +233,8 @@ def chain_strays(netlist):
                 phase[node] += value
             match = re.fullmatch(r"(x?)([ab])(\d)(_pmid)?", node)
             if not match or bool(match.group(1)) != bool(match.group(4)):
+                continue
+            if BOOST_NODE.fullmatch(other):
                 continue
             chain = "ab".index(match.group(2))
             stage = int(match.group(3))
@@ -143,6 +266,89 @@ def top_wire_estimates(path=TOP_CELL):
                 and words[1] in phase:
             phase[words[1]] += spice_number(words[3])
     return phase
+
+
+def _stage_pins(chain, stage):
+    """Extracted net names of one stage against its subcircuit's nodes."""
+    if stage > model.STAGES:
+        boost = "ph4" if chain == "a" else "ph3"
+        own = {f"x{chain}o_gate": "gate", f"x{chain}o_bmid1": "bmid1",
+               f"x{chain}o_bmid2": "bmid2"}
+        pins = {f"{chain}{model.STAGES}": "in", "vhv": "out", boost: "boost",
+                "vss": "vss"}
+        return "pump_output", own, pins
+    pump = own_phase(chain, stage)
+    cell = "pump_stage_single" if stage <= SINGLE_STAGES else "pump_stage"
+    own = {f"x{chain}{stage}_gate": "gate"}
+    if cell == "pump_stage":
+        own[f"x{chain}{stage}_bmid"] = "bmid"
+    pins = {f"{chain}{stage - 1}": "in", f"{chain}{stage}": "out",
+            f"x{chain}{stage}_pmid": "pmid", pump: "pump",
+            BOOST_PHASE[pump]: "boost", "vdd": "vdd", "vss": "vss"}
+    return cell, own, pins
+
+
+def boost_strays(netlist):
+    """Mean extracted capacitance on the boost path of each stage cell.
+
+    Every coupling of a boosted gate or a boost middle node is given to the
+    stage that owns that node, between the subcircuit's own nodes. A
+    coupling to a net that the subcircuit does not carry, such as another
+    stage's gate or the other pump phase, goes to vss. Stage 1 takes VDD as
+    its input and is left out of the mean of the single stages.
+    """
+    caps = chain_capacitors(netlist)
+    totals = {cell: {} for cell in STAGE_CELLS}
+    counts = dict.fromkeys(STAGE_CELLS, 0)
+    for chain in "ab":
+        for stage in range(2, model.STAGES + 2):
+            cell, own, pins = _stage_pins(chain, stage)
+            found = set()
+            for a, b, value in caps:
+                if a not in own and b not in own:
+                    continue
+                ends = []
+                for net in (a, b):
+                    ends.append(own.get(net) or pins.get(net, "vss"))
+                    if net in own:
+                        found.add(net)
+                if ends[0] == ends[1]:
+                    continue
+                key = tuple(sorted(ends))
+                totals[cell][key] = totals[cell].get(key, 0.0) + value
+            missing = sorted(set(own) - found)
+            if missing:
+                raise MeasureError(f"pump_chain carries no extracted "
+                                   f"capacitance on {', '.join(missing)}")
+            counts[cell] += 1
+    return {cell: {key: value / counts[cell] for key, value in pairs.items()}
+            for cell, pairs in totals.items()}
+
+
+def subckt_text(path, cell):
+    """The lines of one subcircuit, from .subckt to .ends."""
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words[:1] == [".ends"]:
+                return lines
+    raise MeasureError(f"{path} holds no complete subcircuit {cell}")
+
+
+def drawn_stages(strays):
+    """The schematic stage cells with their boost-path strays added."""
+    text = []
+    for cell, path in STAGE_CELLS.items():
+        lines = subckt_text(path, cell)
+        extra = ["* Boost-path strays of the drawn chain, mean of its stages"]
+        for number, ((a, b), value) in enumerate(sorted(strays[cell].items())):
+            extra.append(f"cdrawn{number} {a} {b} {value:.6g}")
+        text.extend(lines[:-1] + extra + lines[-1:] + [""])
+    return "\n".join(text)
 
 
 # ------------------------------------------------------------ stage deck
@@ -177,7 +383,11 @@ def read_stage(folder, log_text, vdd, params):
         - figures["cs_pair_f"]
 
     c_fix = figures["cs_pair_f"] + figures["cj_pair_f"]
-    figures.update(path_fits(raw, vdd, figures["cs_pair_f"], c_fix))
+    levels = ((params.get("k1_a", ONE_STAGE_K[0]),
+               params.get("k1_b", ONE_STAGE_K[1])),
+              (params.get("k2_a", TWO_STAGE_K[0]),
+               params.get("k2_b", TWO_STAGE_K[1])))
+    figures.update(path_fits(raw, vdd, figures["cs_pair_f"], c_fix, levels))
 
     cols = read_table(Path(folder) / "stage.txt",
                       ["time", "v(ld1)", "v(ld2)", "v(ld3)", "v(ld4)",
@@ -217,7 +427,7 @@ def read_stage(folder, log_text, vdd, params):
     return figures
 
 
-def path_fits(raw, vdd, cs, c_node):
+def path_fits(raw, vdd, cs, c_node, levels=(ONE_STAGE_K, TWO_STAGE_K)):
     """Stage and output-stage figures from the two fixture paths.
 
     Each path, one stage or two stages ahead of the output stage, is held
@@ -235,8 +445,8 @@ def path_fits(raw, vdd, cs, c_node):
         return (raw[f"{name}_1"] - raw[f"{name}_0"]) * METER_F / window
 
     paths = []
-    for k, name, stages in ((ONE_STAGE_K, "q_one", 1),
-                            (TWO_STAGE_K, "q_two", 2)):
+    for k, name, stages in ((levels[0], "q_one", 1),
+                            (levels[1], "q_two", 2)):
         v_a, v_b = BASE_V + k[0] * vdd, BASE_V + k[1] * vdd
         paths.append((v_a, v_b, current(f"{name}_a"), current(f"{name}_b"),
                       stages))
@@ -254,7 +464,9 @@ def path_fits(raw, vdd, cs, c_node):
 
     # Each stage adds charge sharing through Cs and its strays, 1 / (f C),
     # and whatever its transfer device leaves unsettled, Ron / D.
-    fits = {"stage_fit_valid": 1.0 if valid else 0.0}
+    fits = {"stage_fit_valid": 1.0 if valid else 0.0,
+            "r_one_ohm": r_one, "g_one_v": g_one,
+            "r_two_ohm": r_two, "g_two_v": g_two}
     fits["r_stage_ohm"] = r_two - r_one
     fits["ron_stage_ohm"] = fits["r_stage_ohm"] - sharing
     fits["ron_out_ohm"] = r_one - fits["r_stage_ohm"]
@@ -262,6 +474,43 @@ def path_fits(raw, vdd, cs, c_node):
     fits["vt_stage_v"] = vdd * cs / c_node - fits["stage_gain_v"]
     fits["vt_out_v"] = fits["stage_gain_v"] - g_one
     return fits
+
+
+def aimed_levels(stage, vdd):
+    """Held levels at which each path's line carries AIM_LOW_A, and the
+    larger of AIM_HIGH_A and a chain's share of the drive at 7.2 V.
+
+    The line of a path is straight only near the current it was fitted at.
+    The boost-path strays of the drawn chain leave the transfer with little
+    overdrive at ss_cold, and the first run's upper levels then draw 2 to
+    3 uA, near the cut-off of the transfer, where the line reads the gain
+    and the resistance far too low. A path too weak for the aimed current
+    is held LEVEL_FLOOR over its input and halfway from there to where its
+    line carries nothing. The currents that the lines give at the chosen
+    levels are returned with them.
+    """
+    r_one, g_one = stage["r_one_ohm"], stage["g_one_v"]
+    r_two, g_two = stage["r_two_ohm"], stage["g_two_v"]
+    r_stage = r_two - r_one
+    open_v = vdd + (model.STAGES - 1) * (g_two - g_one) + g_one
+    chain_r = r_one + (model.STAGES - 1) * r_stage
+    drive = (open_v - model.SPEC_LOW_V) / chain_r if chain_r > 0 else 0.0
+    high = max(AIM_HIGH_A, drive)
+    levels, aimed = {}, {"high": [], "low": []}
+    for name, r, g in (("k1", r_one, g_one), ("k2", r_two, g_two)):
+        empty = g / vdd
+        if not (r > 0 and empty > 2 * LEVEL_FLOOR):
+            raise MeasureError(f"the stage path {name} has no line to aim "
+                               f"at (gain {g:.3g} V, {r:.3g} Ohm)")
+        upper = (g - high * r) / vdd
+        lower = (g - AIM_LOW_A * r) / vdd
+        if upper < LEVEL_FLOOR:
+            upper = LEVEL_FLOOR
+            lower = max(lower, (LEVEL_FLOOR + empty) / 2)
+        levels[f"{name}_a"], levels[f"{name}_b"] = upper, lower
+        aimed["high"].append((g - upper * vdd) / r)
+        aimed["low"].append((g - lower * vdd) / r)
+    return levels, min(aimed["high"]), max(aimed["low"])
 
 
 def _phase_loads(params):
@@ -272,9 +521,14 @@ def _phase_loads(params):
 
 
 # ------------------------------------------------------------ model
-def build_pump(stage, strays, wires, vdd, process):
+def build_pump(stage, strays, wires, vdd, comparator):
     """Both chains from the stage figures and the extracted strays."""
     single = np.arange(model.STAGES) < SINGLE_STAGES
+    for name in ("cj_single_f", "cj_pair_f"):
+        if stage[name] < 0:
+            raise model.ModelError(
+                f"{name} reads {stage[name] * 1e15:.1f} fF, so the node "
+                f"fixture took less charge than the pump capacitor alone")
 
     # Single units take the node-to-phase coupling in parallel. A pair is
     # a T of its two units, each twice the pair, with the extracted
@@ -289,7 +543,7 @@ def build_pump(stage, strays, wires, vdd, process):
     single_cs = stage["cs_single_f"] + strays["node_phase"]
     cs_chain = np.where(single, single_cs, pair_cs)
     junction = np.where(single, stage["cj_single_f"], stage["cj_pair_f"])
-    cb_chain = np.clip(junction, 0, None) + strays["node_stray"] \
+    cb_chain = junction + strays["node_stray"] \
         + np.where(single, 0.0, pair_stray)
     cs = cs_chain.sum(axis=0)
     cb = cb_chain.sum(axis=0)
@@ -303,7 +557,8 @@ def build_pump(stage, strays, wires, vdd, process):
                       i_comparator_on=stage["i_comparator_high_a"],
                       i_comparator_off=stage["i_comparator_low_a"],
                       i_static_vhv=stage["i_vhv_static_a"],
-                      delay=model.comparator_delay(process))
+                      delay=comparator["delay_fall_ns"] * 1e-9,
+                      hysteresis=comparator["hyst_mv"] * 1e-3)
 
     # Charge a running cycle costs beyond the pumped charge
     node_charge = float(np.sum(cb * vdd * pump.alpha()))
@@ -339,19 +594,63 @@ def model_figures(pump):
     }
 
 
-def stage_run(corner):
+def stage_run(corner, comparator):
     strays = chain_strays(corner.netlist)
     if strays["count"] == 0:
         raise MeasureError("pump_chain carries no extracted capacitors")
+    stages = drawn_stages(boost_strays(corner.netlist))
+    (corner.folder / DRAWN_STAGES).write_text(stages)
     wires = top_wire_estimates()
     params = stage_params(strays, wires)
+    log = spice.run(corner, "stage_first", STAGE_DECK.read_text(), params)
+    first = read_stage(corner.folder, log, corner.vdd, params)
+    levels, aim_high, aim_low = aimed_levels(first, corner.vdd)
+    params.update(levels)
     log = spice.run(corner, "stage", STAGE_DECK.read_text(), params)
     stage = read_stage(corner.folder, log, corner.vdd, params)
-    pump, parts = build_pump(stage, strays, wires, corner.vdd,
-                             corner.process)
+    stage["aim_high_a"], stage["aim_low_a"] = aim_high, aim_low
+    pump, parts = build_pump(stage, strays, wires, corner.vdd, comparator)
     pump.noise_vhv = noise.figures(corner)["noise_total_vhv_uv"] * 1e-6
     model.save(pump, corner.folder / "pump.json")
     return stage, pump, parts
+
+
+# ------------------------------------------------------------ block decks
+COMPARATOR_FIGURES = ("delay_fall_ns", "delay_rise_ns", "hyst_mv")
+DRIVE_FIGURES = ("iout_ua", "idd_ua")
+
+
+def deck_body(path):
+    """A block bench without its title line, its .end and its cell
+    includes, which $SIGNOFF_NETLIST replaces."""
+    lines = Path(path).read_text().splitlines()
+    body = [line for line in lines[1:]
+            if line.strip().lower() != ".end"
+            and not re.match(r"\s*\.include\s+\"?spice/", line, re.I)]
+    return "\n".join(body) + "\n"
+
+
+def comparator_run(corner):
+    """Delay on the falling tap, delay on a step and hysteresis, from the
+    comparator_delay bench at this corner."""
+    log = spice.run(corner, "comparator", deck_body(COMPARATOR_DECK))
+    figures = spice.values(log, COMPARATOR_FIGURES)
+    for name, value in figures.items():
+        if value <= 0:
+            raise MeasureError(f"the comparator bench reads {name} = "
+                               f"{value:.4g}, which is no measurement")
+    return figures
+
+
+def chain_drive(corner):
+    """Output current of the drawn chain and the clock generator into
+    7.2 V, from the pump_drive bench at this corner."""
+    log = spice.run(corner, "pump_drive", deck_body(DRIVE_DECK))
+    figures = spice.values(log, DRIVE_FIGURES)
+    if figures["iout_ua"] <= 0:
+        raise MeasureError(f"the drawn chain drives {figures['iout_ua']:.4g}"
+                           f" uA into 7.2 V")
+    return figures
 
 
 # ------------------------------------------------------------ transistors
@@ -372,14 +671,29 @@ def transistor_idd(corner):
             "idd_span_us": span * 1e6}
 
 
+def switching_parts(pump, measured):
+    """Supply current less the pumped charge, Idd - (n + 1)(Iload + Idiv),
+    of the model and of the whole circuit, with the divider's current of
+    the stage deck in both."""
+    pumped = pump.stages + 1
+    divider = pump.i_static_vhv * 1e6
+    model_ua = pump.supply_current(model.LOAD_A) * 1e6 \
+        - pumped * (model.LOAD_A * 1e6 + divider)
+    circuit_ua = measured["idd_transistor_ua"] \
+        - pumped * (measured["iload_ua"] + divider)
+    return {"idd_switching_model_ua": model_ua,
+            "idd_switching_transistor_ua": circuit_ua}
+
+
 # ------------------------------------------------------------ command line
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("stage", "agreement"):
+    if len(argv) != 2 or argv[1] not in ("stage", "agreement", "grid"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         corner = spice.Corner()
-        stage, pump, parts = stage_run(corner)
+        comparator = comparator_run(corner)
+        stage, pump, parts = stage_run(corner, comparator)
         figures = {
             "cs_stage_pf": float(np.mean(pump.cs)) * 1e12,
             "cb_stage_ff": float(np.mean(pump.cb)) * 1e15,
@@ -389,19 +703,31 @@ def main(argv):
             "vt_out_v": stage["vt_out_v"],
             "transfer_duty": stage["transfer_duty"],
             "stage_fit_valid": stage["stage_fit_valid"],
+            "fixture_low_ua": stage["aim_low_a"] * 1e6,
+            "fixture_high_ua": stage["aim_high_a"] * 1e6,
             **parts,
             "i_comparator_on_ua": stage["i_comparator_high_a"] * 1e6,
             "i_comparator_off_ua": stage["i_comparator_low_a"] * 1e6,
             "i_discharge_ua": stage["i_discharge_a"] * 1e6,
             "i_static_vhv_ua": stage["i_vhv_static_a"] * 1e6,
+            "comparator_delay_fall_ns": comparator["delay_fall_ns"],
+            "comparator_delay_rise_ns": comparator["delay_rise_ns"],
+            "comparator_hyst_mv": comparator["hyst_mv"],
             **model_figures(pump),
         }
+        if argv[1] == "stage":
+            drive = chain_drive(corner)
+            figures["drive_chain_ua"] = drive["iout_ua"]
+            figures["drive_error_pct"] = (
+                figures["drive_72_ua"] - drive["iout_ua"]) \
+                / drive["iout_ua"] * 100
         if argv[1] == "agreement":
             measured = transistor_idd(corner)
             figures.update(measured)
             figures["idd_error_pct"] = abs(
                 figures["idd_model_ua"] - measured["idd_transistor_ua"]) \
                 / measured["idd_transistor_ua"] * 100
+            figures.update(switching_parts(pump, measured))
         measure.print_figures(figures)
     except (MeasureError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -5,10 +5,11 @@
 * The runner places this body under the corner's models and the cells.
 * Every fixture below is clocked by a real clock generator under the
 * chain's load, so the transfer duty and edges are those of the pump. The
-* drawn chain is extracted flat, so the stages come from their schematics.
-.include spice/pump_stage.spice
-.include spice/pump_stage_single.spice
-.include spice/pump_output.spice
+* drawn chain is extracted flat, so the stages come from their schematics,
+* which the runner writes into the bench folder with the extracted strays
+* of the drawn chain's boosted gates and boost middle nodes added. Those
+* strays take about a quarter of the drive at ss_cold.
+.include stages_drawn.spice
 
 * ------------------------------------------------------------ clock generators
 * Two copies of the generator run at the full 20 MHz from one clock
