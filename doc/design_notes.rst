@@ -1311,3 +1311,98 @@ showed them.
    tries 7.5 V first and then 20 mV either side, 3.2 mV at the tap, and
    prints the level it used. Only that corner needed 7.52 V, and all 27
    corners then ran.
+
+6.9 Drive 25 % over the drawn chain at ss_cold
+   At ss_cold the model read 46.6 uA at 7.2 V, against 37.3 uA from the
+   pump_drive bench on the drawn chain (design review, finding V3). The
+   pump_drive deck run by hand at 6.0, 7.2 and 8.5 V puts the drawn chain
+   on a line of 113 kOhm from 11.41 V, where the model had 98.0 kOhm from
+   11.77 V. The clock was not the cause. Under the chain and under the
+   stage fixtures the phases reach 1.62 V with edges of 0.3 to 1.1 ns, and
+   ph3 rises 2.1 ns after ph1 in both. The line through the fixture paths
+   was not the cause either, because a third path of three stages read the
+   same stage resistance as the second, 27.4 kOhm a chain.
+
+   The schematic chain drives 50.1 uA in the same deck. With the extracted
+   couplings of the boosted gates and boost middle nodes removed, the
+   drawn chain drives 51.0 uA, and with those of the pump nodes removed,
+   39.1 uA. The gate of a pair stage carries about 8 fF of wiring to its
+   input, its pump pair's middle node and the substrate, beside about
+   20 fF of gate, so the boost lifts the gate less and leaves the transfer
+   little overdrive at ss_cold. The fixtures ran the schematic stages, and
+   the model read the extracted strays of the pump nodes only. The bench
+   now writes the three stage cells into its folder with the mean extracted
+   capacitance of each boosted gate and boost middle node between the
+   cell's own nodes, and the fixtures run those cells. Stage 1 is left out
+   of the mean, and a coupling to a net that the cell does not carry goes
+   to vss.
+
+   With those strays the upper held levels of the fixtures drew only 1.8 to
+   3.3 uA, near the cut-off of the transfer, and the lines through them
+   read 32.8 uA. The stage deck now runs twice, and the second run holds
+   each path where the first run's line gives 12.4 uA and the larger of
+   24.8 uA and a chain's share of the drive at 7.2 V. The model_drive row
+   holds the model within 10 % of the drawn chain at every corner. The
+   table below gives the drive at 7.2 V and the headroom at 31 uA before
+   and after (model_stage, 2026-12-22, commits 75e9a37 and 7d4d00a).
+
+   ==========================  =========  =========  =========
+   Figure                      tt         ss_cold    ff_hot
+   ==========================  =========  =========  =========
+   Drive, model before         77.7 uA    46.6 uA    102.2 uA
+   Drive, model after          76.4 uA    35.9 uA    101.8 uA
+   Drive, drawn chain          74.5 uA    37.3 uA    95.8 uA
+   Headroom, model before      4.49 V     1.53 V     6.23 V
+   Headroom, model after       4.51 V     0.55 V     6.29 V
+   ==========================  =========  =========  =========
+
+   Over the supply and temperature grid (``make model-sweep`` run by hand
+   with two runs at a time, 2026-12-22), the headroom at 31 uA falls most
+   at -40 C, and the supply at which a line through the three supplies
+   reaches zero headroom moves from 1.47 to 1.57 V at ss and -40 C, and
+   from 1.27 to 1.47 V at tt and -40 C.
+
+6.10 Agreement through cancelling errors
+   With the drive right, the skip duty at ss_cold rose from 0.49 to 0.64
+   and the agreement with the transistors went from 3.3 % to 12.7 %,
+   because the model's supply charge was high as well. The model took
+   n + 1 = 9 C from the supply for each coulomb delivered. In the pump_drive
+   deck the supply current of the drawn chain rises by 8.23 uA for each uA
+   delivered at ss_cold, and by 8.35 uA between 7.2 and 8.5 V at ff_hot.
+   The stray of a node gives up the share 1 - alpha of each packet it
+   passes on and takes it back from the stage below, so the phase driver
+   supplies only alpha of it, and the model now takes 1 + sum alpha_k,
+   8.34 at ss_cold. The agreement then reads 0.6 %, 7.9 % and 5.9 % at tt,
+   ss_cold and ff_hot (model, 2026-12-22, commit 7d4d00a), against 4.8 %,
+   3.3 % and 2.3 % before (commit 75e9a37).
+
+   The switching part of the supply current, Idd - 9 (Iload + Idiv), still
+   differs. The model reads 67, 126 and 62 uA at tt, ss_cold and ff_hot
+   against 66, 103 and 78 uA from the transistors. At zero output the
+   line of the drawn chain at ss_cold gives 8.37 pC a running cycle,
+   against 9.18 pC in the model less the top cell's wire estimates, which
+   the pump_drive deck does not carry. The drivers' own charge is not the
+   cause, because it read 2.0 pC with the generator's loads scaled from 1
+   to 0.03 times the chain's. The rest was not traced, and neither was
+   the slope of 4.6 uA for each uA between 6.5 and 7.2 V at ff_hot.
+
+6.11 Judged figures from a fallback and from limits
+   Where a fixture path no longer drove its upper level, the bench fell
+   back to charge sharing alone, printed stage_fit_valid = 0 and still
+   printed the figures of the headroom and agreement rows. A negative
+   junction capacitance was clipped to zero, and the ripple and window
+   took the comparator's delay limits of 30, 45 and 20 ns and a hysteresis
+   of 2.5 mV (design review, finding V2). The model_stage_fit row now fails
+   a run whose fit fell back, and a negative junction capacitance stops the
+   bench. Both model benches run the comparator_delay deck at their own
+   corner and take its delay on the falling tap and its hysteresis, 16.3,
+   15.7 and 18.5 ns and 2.38, 1.73 and 3.25 mV at tt, ss_cold and ff_hot
+   (model, 2026-12-22, commit 7d4d00a).
+
+   The planted fault boost_pair_on_pump still fails model_headroom by its
+   figure, -0.99 V at tt and -3.33 V at ss_cold, where its fit falls back
+   (model_stage on a patched copy, 2026-12-22). Under that fault the layout
+   no longer matches the schematic, so the extracted nets keep names of
+   the layout's own, and the model had read no pump-node strays at all.
+   The bench now finds the chain's nets from its transfer devices, whose
+   body is their input, and its MIM units.
