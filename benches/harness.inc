@@ -18,7 +18,9 @@
 * Every bench starts with uic from all nodes at 0 V, because the middle
 * nodes of the MIM pairs have no DC path and no operating point converges.
 * The supply ramps from 0 V, as at power-up, so that start is consistent.
-vsupply  vsup    0      pwl(0 0 200n {vdd})
+* A bench may ramp it more slowly.
+.param supply_ramp=200n
+vsupply  vsup    0      pwl(0 0 {supply_ramp} {vdd})
 rsupply  vsup    vsupr  0.5
 vidd     vsupr   vdd    0
 

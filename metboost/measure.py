@@ -2,7 +2,7 @@
 # metboost/measure.py
 # Waveform figures computed from bench data
 # ----------------------------------------------------------------------
-"""Figures of the regulation, startup and powerdown benches.
+"""Figures of the regulation, startup, powerdown and powerup benches.
 
 Every function takes sampled waveforms on the simulator's own, uneven time
 steps. Means are time-weighted (trapezoidal), and window edges are
@@ -196,6 +196,30 @@ def fall_time_us(t, vhv, vdd, t_disable, margin=0.5):
     t, vhv, vdd = _checked(t, vhv, vdd)
     return (crossing(t, vhv - vdd, margin, rising=False, after=t_disable)
             - t_disable) * 1e6
+
+
+def settle_time(t, x, start, low, high):
+    """From start to the last entry of x into [low, high], in s.
+
+    Zero where x is inside from start on, and the whole span to the end of
+    the data where it is outside at the end.
+    """
+    t, x = _checked(t, x)
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("no data after the start of the search")
+    tk, xk = t[keep], x[keep]
+    inside = (xk >= low) & (xk <= high)
+    if not inside[-1]:
+        return float(tk[-1] - start)
+    outside = np.nonzero(~inside)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    level = low if xk[last] < low else high
+    t0, t1 = tk[last], tk[last + 1]
+    x0, x1 = xk[last], xk[last + 1]
+    return float(t0 + (level - x0) * (t1 - t0) / (x1 - x0) - start)
 
 
 def rest_mv(t, vhv, vdd, start, stop):

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------
 """Run after a bench deck, in the project root, with SIGNOFF_DIR set.
 
-    python3 -m metboost.post regulation|startup|powerdown [folder]
+    python3 -m metboost.post regulation|startup|powerdown|powerup [folder]
 
 Each figure is printed as `name = value`. Any fault in the data stops the
 script with a non-zero exit, so that the run fails rather than passing
@@ -14,6 +14,8 @@ on a figure it never measured.
 import os
 import sys
 
+import numpy as np
+
 from metboost import logic_supply, measure
 from metboost.benchdata import read_table
 from metboost.measure import MeasureError
@@ -22,6 +24,10 @@ TARGET_V = 7.5
 SETTLE_S = 1e-6
 WINDOW_S = 10e-6
 HOLD_S = 10e-6
+VDD_LOW = 1.62
+BAND_V = (7.2, 7.8)
+PRESET_V = 0.7
+MARGIN_S = 2e-6
 
 # ------------------------------------------------------------ column names
 TIME = "time"
@@ -32,6 +38,7 @@ RELEASE = "v(prectl)"
 IDD = "i(vidd)"
 ILOAD = "i(viload)"
 PCLK = "v(xdut.pclk)"
+READY = "v(ready)"
 
 
 def _enable_edge(columns, rising):
@@ -99,8 +106,52 @@ def powerdown(folder):
     }
 
 
+def supply_valid(t, vdd):
+    """First time VDD reaches 1.62 V, or its final level where lower.
+
+    The slow corner runs at 1.62 V exactly, and its pin sits a fraction
+    of a mV under the source, so the level there is 0.1 % under the mean
+    of the last microsecond.
+    """
+    final = measure.time_mean(t, vdd, t[-1] - 1e-6, t[-1])
+    level = min(VDD_LOW, 0.999 * final)
+    return measure.crossing(t, vdd, level, rising=True)
+
+
+def powerup(folder):
+    cols = read_table(os.path.join(folder, "powerup.txt"),
+                      [TIME, VHV, VDD, EN, READY])
+    t, vhv, vdd = cols[TIME], cols[VHV], cols[VDD]
+    t_valid = supply_valid(t, vdd)
+    if t[-1] < t_valid + WINDOW_S + MARGIN_S:
+        raise MeasureError(f"the data end {(t[-1] - t_valid) * 1e6:.3g} us "
+                           "after VDD is valid, under the 12 us needed")
+
+    en_valid = float(np.interp(t_valid, t, cols[EN]))
+    if en_valid < 0.9 * VDD_LOW:
+        raise MeasureError(f"en is {en_valid:.3g} V when VDD is valid, "
+                           "not tied to the supply")
+
+    # ready is judged from the release of the bench's start switches
+    # until VHV first reaches the band.
+    t_free = measure.crossing(t, vdd, PRESET_V, rising=True)
+    t_band = t[-1]
+    if vhv.max() >= BAND_V[0]:
+        t_band = measure.crossing(t, vhv, BAND_V[0], rising=True)
+    if t_band > t_free:
+        ready_early, _ = measure.extremes(t, cols[READY], t_free, t_band)
+    else:
+        ready_early = float(np.interp(t_free, t, cols[READY]))
+    return {
+        "valid_us": t_valid * 1e6,
+        "settle_us": measure.settle_time(t, vhv, t_valid, *BAND_V) * 1e6,
+        "ready_early_v": ready_early,
+        "vhv_end_v": float(vhv[-1]),
+    }
+
+
 BENCHES = {"regulation": regulation, "startup": startup,
-           "powerdown": powerdown}
+           "powerdown": powerdown, "powerup": powerup}
 
 
 def main(argv):

@@ -5,7 +5,10 @@
 .subckt metboost vdd vss clk en dis vref ibias vhv ready
 
 * ------------------------------------------------------------ control logic
-xctrl   clk dis en park pclk ready run vdd vss want    pump_ctrl
+* The logic has no reset of its own, so the power-on reset holds its en
+* input low, parked, until VDD is valid (design note 3.11).
+xpor    en enq vdd vss                               por
+xctrl   clk dis enq park pclk ready run vdd vss want   pump_ctrl
 
 * ------------------------------------------------------------ clock and pump
 xclock  pclk park ph1 ph2 ph3 ph4 vdd vss            clock_gen

@@ -168,3 +168,92 @@ def test_main_exits_non_zero_on_bad_data(tmp_path, capsys):
                 tmp_path / "regulation.txt")
     assert post.main(["post", "regulation", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------ powerup
+def synthetic_powerup(ramp=200e-9, vdd=1.8, rise_at=1e-6, rise_to=6e-6,
+                      ready_at=7e-6, stop=15.2e-6):
+    t = np.linspace(0, stop, 15201)
+    supply = np.minimum(t / ramp, 1.0) * vdd
+    vhv = np.where(t < rise_at, supply,
+                   supply + (7.5 - vdd) * np.minimum(
+                       (t - rise_at) / (rise_to - rise_at), 1.0))
+    ready = np.where(t < ready_at, 0.0, supply)
+    return {"time": t, "v(vhv)": vhv, "v(vdd)": supply, "v(en)": supply,
+            "v(ready)": ready}
+
+
+def powerup_figures(tmp_path, columns):
+    write_table(tmp_path / "powerup.txt", columns)
+    return post.powerup(str(tmp_path))
+
+
+def test_powerup_figures(tmp_path):
+    figures = powerup_figures(tmp_path, synthetic_powerup())
+    assert figures["valid_us"] == pytest.approx(0.18, abs=2e-3)
+    # VHV reaches 7.2 V at 1 + 5 x 5.4 / 5.7 us
+    entry = 1 + 5 * 5.4 / 5.7
+    assert figures["settle_us"] == pytest.approx(entry - 0.18, abs=2e-3)
+    assert figures["ready_early_v"] == pytest.approx(0.0)
+    assert figures["vhv_end_v"] == pytest.approx(7.5)
+
+
+def test_powerup_overshoot_counts_last_entry(tmp_path):
+    columns = synthetic_powerup()
+    t = columns["time"]
+    columns["v(vhv)"] = np.where((t > 7e-6) & (t < 8e-6), 7.9,
+                                 columns["v(vhv)"])
+    assert powerup_figures(tmp_path, columns)["settle_us"] == \
+        pytest.approx(8 - 0.18, abs=2e-3)
+
+
+def test_powerup_never_in_band(tmp_path):
+    columns = synthetic_powerup()
+    columns["v(vhv)"] = np.minimum(columns["v(vhv)"], 5.0)
+    figures = powerup_figures(tmp_path, columns)
+    assert figures["settle_us"] == pytest.approx(15.2 - 0.18, abs=2e-3)
+    assert figures["vhv_end_v"] == pytest.approx(5.0)
+
+
+def test_powerup_early_ready(tmp_path):
+    figures = powerup_figures(tmp_path, synthetic_powerup(ready_at=2e-6))
+    assert figures["ready_early_v"] == pytest.approx(1.8)
+
+
+def test_powerup_ready_before_release_is_not_judged(tmp_path):
+    columns = synthetic_powerup()
+    t = columns["time"]
+    # high while VDD is under 0.7 V, where the bench's switches hold it
+    columns["v(ready)"] = np.where(t < 70e-9, columns["v(vdd)"], 0.0)
+    assert powerup_figures(tmp_path, columns)["ready_early_v"] < 0.1
+
+
+def test_powerup_slow_ramp_in_band_before_valid(tmp_path):
+    columns = synthetic_powerup(ramp=100e-6, vdd=1.62, rise_at=80e-6,
+                                rise_to=85e-6, ready_at=90e-6, stop=115e-6)
+    columns["v(vdd)"] = columns["v(vdd)"] - 2e-4
+    figures = powerup_figures(tmp_path, columns)
+    assert figures["valid_us"] == pytest.approx(99.9, abs=0.1)
+    assert figures["settle_us"] == 0.0
+    assert figures["ready_early_v"] == pytest.approx(0.0)
+
+
+def test_powerup_short_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        powerup_figures(tmp_path, synthetic_powerup(stop=11e-6))
+
+
+def test_powerup_en_not_tied_fails(tmp_path):
+    columns = synthetic_powerup()
+    columns["v(en)"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasureError):
+        powerup_figures(tmp_path, columns)
+
+
+@pytest.mark.parametrize("case", ["powerup_garbled.txt",
+                                  "powerup_no_ready.txt"])
+def test_broken_powerup_table_fails(tmp_path, case):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "powerup.txt")
+    with pytest.raises(MeasureError):
+        post.powerup(str(tmp_path))
+    assert post.main(["post", "powerup", str(tmp_path)]) == 1
