@@ -494,6 +494,62 @@ showed them.
    first fall of want. The part must therefore see en low or dis high
    once after VDD is up. This is not changed here.
 
+3.11 ready set before regulation with en tied high
+   With en tied to the supply and dis low, run rises with VDD, so the
+   logic sees no enable edge (design review, findings V6 and M1). The
+   powerup bench ties en to the supply ramp through 1 kOhm and holds the
+   discharge latch discharging, the ready flop set and the skip flops
+   opposite until VDD reaches 0.7 V, because a start from 0 V with uic
+   gives each latch only the state that one ramp happens to leave. With
+   no power-on reset, on a 100 us ramp, ready stayed high from 0.7 V on
+   and read 1.42, 1.56 and 1.29 V at tt, ss_cold and ff_hot before VHV
+   first reached 7.2 V. On the 200 ns ramp at tt the ready flop lost its
+   set state with the bench's 5 ns step and kept it from 120 ns with a
+   1 ns step, because run lags VDD under about 1 V and gives the flops only
+   a partial reset. VHV regulated in every one of these runs: the same lag
+   of run raised arm, which flipped the discharge latch to running, so
+   the latch fault of finding V6 did not show here.
+
+   A power-on reset (por) is now placed in the top cell ahead of the
+   logic. It holds the logic's en input low, parked, until VDD exceeds one
+   PMOS and one NMOS threshold, and a Schmitt trigger gives it one clean
+   edge on a slow ramp. Holding en low clears every flop and raises arm,
+   so run then rises as after an enable and the strong gdiv pull-down
+   flips the latch. The RTL and the synthesised logic are unchanged. The
+   detector has no time constant, so it releases at the same level on any
+   slow ramp: 1.14, 1.45 and 0.77 V at tt, ss_cold and ff_hot on a 1 ms
+   ramp, and 179, 225 and 126 ns into a 200 ns ramp. It draws 0.20, 0.15
+   and 0.27 uA (por bench). On a falling supply it clears at 1.12, 1.43
+   and 0.44 V, so it is no brown-out detector at ff_hot.
+
+   The table below gives the powerup bench with the reset in place
+   (2026-12-22, commit c396ebc). The settle time runs from VDD reaching
+   1.62 V to the last entry of VHV into 7.2 to 7.8 V, and is zero where
+   VHV was inside before. ready is read from 0.7 V until VHV first reaches
+   7.2 V.
+
+   ==========  ===========  ============  ==================  =======
+   Corner      Ramp         Settle time   ready before band   CPU
+   ==========  ===========  ============  ==================  =======
+   tt          200 ns       4.30 us       0.027 V             128 s
+   tt          100 us       0 us          0.000 V             460 s
+   ss_cold     200 ns       8.58 us       0.032 V             196 s
+   ss_cold     100 us       0.61 us       0.026 V             401 s
+   ff_hot      200 ns       3.44 us       0.001 V             106 s
+   ff_hot      100 us       0 us          0.000 V             620 s
+   ==========  ===========  ============  ==================  =======
+
+   With the reset in place, startup at ss_cold reads 7.51 us, powerdown at
+   ff_hot reads a fall of 0.99 us and a shutdown current of 0.38 uA
+   against 0.046 uA before, and regulation at tt and 20 uA reads 0.60 %,
+   72 mV, 253.4 uA and 32.9 %, as before within the scatter of the time
+   step. The stress bench at ff_hot reads 2.14 V across the output
+   inverter of the reset, with enq at 2.06 V and enb at -0.07 V just after
+   en rises at 0.3 us. Under Gear the same run reads enq at 2.00 V and
+   2.00 V across the inverter, so this is the ringing of the trapezoidal
+   rule of note 1.15, and the worst device of the thin_oxide row is still
+   in the clock generator (2.32 V).
+
 4 Whole-circuit simulation
 ==========================
 
