@@ -503,10 +503,11 @@ showed them.
    gives each latch only the state that one ramp happens to leave. With
    no power-on reset, on a 100 us ramp, ready stayed high from 0.7 V on
    and read 1.42, 1.56 and 1.29 V at tt, ss_cold and ff_hot before VHV
-   first reached 7.2 V. On the 200 ns ramp at tt the ready flop lost its
-   set state with the bench's 5 ns step and kept it from 120 ns with a
-   1 ns step, because run lags VDD under about 1 V and gives the flops only
-   a partial reset. VHV regulated in every one of these runs: the same lag
+   first reached 7.2 V. On the 200 ns ramp ready read 1.98 V at ff_hot
+   and was cleared at ss_cold, and at tt the ready flop lost its set state
+   with the bench's 5 ns step but kept it from 120 ns with a 1 ns step,
+   because run lags VDD under about 1 V and gives the flops only a partial
+   reset. VHV regulated in every one of these runs: the same lag
    of run raised arm, which flipped the discharge latch to running, so
    the latch fault of finding V6 did not show here.
 
