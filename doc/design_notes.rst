@@ -501,7 +501,8 @@ showed them.
    discharge latch discharging, the ready flop set and the skip flops
    opposite until VDD reaches 0.7 V, because a start from 0 V with uic
    gives each latch only the state that one ramp happens to leave. With
-   no power-on reset, on a 100 us ramp, ready stayed high from 0.7 V on
+   no power-on reset (powerup bench, 2026-12-22, commit c396ebc with the
+   reset taken out of the top cell), on a 100 us ramp, ready stayed high from 0.7 V on
    and read 1.42, 1.56 and 1.29 V at tt, ss_cold and ff_hot before VHV
    first reached 7.2 V. On the 200 ns ramp ready read 1.98 V at ff_hot
    and was cleared at ss_cold, and at tt the ready flop lost its set state
