@@ -495,22 +495,22 @@ showed them.
    once after VDD is up. This is not changed here.
 
 3.11 ready set before regulation with en tied high
-   With en tied to the supply and dis low, run rises with VDD, so the
-   logic sees no enable edge (design review, findings V6 and M1). The
-   powerup bench ties en to the supply ramp through 1 kOhm and holds the
-   discharge latch discharging, the ready flop set and the skip flops
-   opposite until VDD reaches 0.7 V, because a start from 0 V with uic
-   gives each latch only the state that one ramp happens to leave. With
-   no power-on reset (powerup bench, 2026-12-22, commit c396ebc with the
-   reset taken out of the top cell), on a 100 us ramp, ready stayed high from 0.7 V on
-   and read 1.42, 1.56 and 1.29 V at tt, ss_cold and ff_hot before VHV
-   first reached 7.2 V. On the 200 ns ramp ready read 1.98 V at ff_hot
-   and was cleared at ss_cold, and at tt the ready flop lost its set state
-   with the bench's 5 ns step but kept it from 120 ns with a 1 ns step,
-   because run lags VDD under about 1 V and gives the flops only a partial
-   reset. VHV regulated in every one of these runs: the same lag
-   of run raised arm, which flipped the discharge latch to running, so
-   the latch fault of finding V6 did not show here.
+   With en tied to the supply and dis low, run rises with VDD, so the logic
+   sees no enable edge (design review, findings V6 and M1). The powerup
+   bench ties en to the supply ramp through 1 kOhm and holds the discharge
+   latch discharging, the ready flop set and the skip flops opposite until
+   VDD reaches 0.7 V, because a start from 0 V with uic gives each latch
+   only the state that one ramp happens to leave. With no power-on reset
+   (powerup bench, 2026-12-22, commit c396ebc with the reset taken out of
+   the top cell), on a 100 us ramp, ready stayed high from 0.7 V on and
+   read 1.42, 1.56 and 1.29 V at tt, ss_cold and ff_hot before VHV first
+   reached 7.2 V. On the 200 ns ramp ready read 1.98 V at ff_hot and was
+   cleared at ss_cold, and at tt the ready flop lost its set state with the
+   bench's 5 ns step but kept it from 120 ns with a 1 ns step, because run
+   lags VDD under about 1 V and gives the flops only a partial reset. VHV
+   regulated in every one of these runs: the same lag of run raised arm,
+   which flipped the discharge latch to running, so the latch fault of
+   finding V6 did not show here.
 
    A power-on reset (por) is now placed in the top cell ahead of the
    logic. It holds the logic's en input low, parked, until VDD exceeds one
