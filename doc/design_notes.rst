@@ -541,11 +541,13 @@ showed them.
    ff_hot      100 us       0 us          0.000 V             620 s
    ==========  ===========  ============  ==================  =======
 
-   With the reset in place, startup at ss_cold reads 7.51 us, powerdown at
-   ff_hot reads a fall of 0.99 us and a shutdown current of 0.38 uA
-   against 0.046 uA before, and regulation at tt and 20 uA reads 0.60 %,
+   With the reset in place, startup at ss_cold reads 7.51 us, and
+   powerdown reads a fall of 0.85, 0.82 and 0.99 us and a shutdown current
+   of 0.19, 0.11 and 0.38 uA at tt, ss_cold and ff_hot, against -0.013,
+   -0.048 and 0.046 uA before. Regulation at tt and 20 uA reads 0.60 %,
    72 mV, 253.4 uA and 32.9 %, as before within the scatter of the time
-   step. The stress bench at ff_hot reads 2.14 V across the output
+   step, and the model agrees with the transistors within 4.99 % at tt
+   (model bench) against 4.8 % before. The stress bench at ff_hot reads 2.14 V across the output
    inverter of the reset, with enq at 2.06 V and enb at -0.07 V just after
    en rises at 0.3 us. Under Gear the same run reads enq at 2.00 V and
    2.00 V across the inverter, so this is the ringing of the trapezoidal
