@@ -95,7 +95,6 @@ Reference vref                     1.2 V through 10 kOhm or less
 Bias ibias                         1 uA
 Load current                       0 to 20 uA, 30 uA at 7.2 V
 Load capacitance                   50 pF
-en at power-up                     low, or dis high, once VDD is valid
 =================================  =============================
 
 5 Electrical characteristics
@@ -366,10 +365,15 @@ en at power-up                     low, or dis high, once VDD is valid
    to ground.
 
 8.3 Power-up
-   The logic has no power-on reset. Hold en low, or dis high, once VDD is
-   valid, so that the flops and ready are cleared before the pump first
-   runs. With en high from power-up, ready can come up high before VHV is
-   in regulation.
+   A power-on reset holds the logic parked until VDD passes its release
+   level, 0.77 to 1.45 V over the corners, so en may be tied high from
+   power-up. The flops and ready are cleared and the discharge stage
+   starts as after an enable. On supply ramps of 200 ns and 100 us, VHV
+   is within 7.2 to 7.8 V within 10 us of VDD reaching 1.62 V, and ready
+   stays low until then (section 5.2). The reset draws 0.15 to 0.27 uA,
+   which is part of the shutdown current. After a power-down, let VDD
+   fall below 0.4 V before it rises again, because at ff_hot the reset
+   clears the logic only under 0.44 V.
 
 8.4 Output loading
    A DC load beyond 30 uA at 7.2 V takes VHV out of regulation at the slow
@@ -399,4 +403,6 @@ run.
   243 CPU-s, and 614 CPU-s on a slower day (metboost design notes,
   sections 4.12 and 4.13). The budget holds only while the machine is as
   fast as it was that day.
-* With en high from power-up, no flop is cleared (section 8.3).
+* On a falling supply the power-on reset clears the logic only at 0.44 V
+  at ff_hot, so a dip of VDD to between 0.44 and 0.77 V there can leave
+  the flops and the discharge latch as the dip left them (section 8.3).
