@@ -215,6 +215,127 @@ showed them.
    on XPD1D, 2.08 V on the standard cells, 2.06 V in the comparator and
    2.01 V in the discharge stage.
 
+1.16 Gate resistor in the last ph1 and ph2 pull-downs
+   The dips of note 1.15 grow with the slew of the falling transfer phase.
+   The dip of ph3 and ph4 has the same cause one step on. When ph1 or ph2
+   falls, the auxiliary devices drag eight transfer gates down, and their
+   boost capacitors draw about 0.5 pC from the boost phase that is low
+   through its 5 um pull-down (about 100 Ohm at ff_hot). A res_high_po
+   resistor between d1c or d2c and the gate of XND1d or XND2d was tried
+   first, to slow the falls of ph1 and ph2. Its value follows the res
+   corner and rises with temperature. A 0.35 x 10 um unit reads 8.8, 10.9
+   and 13.4 kOhm at ss_cold, tt and ff_hot, so the edge is slowed most
+   where the devices are fastest. In a 2.5 us copy of the stress sequence
+   at ff_hot, units 4, 10 and 20 um long gave ph1 minima of -0.22, -0.17
+   and -0.13 V.
+
+   The figures of notes 1.16 to 1.19 come from runs of 2026-12-22 on commit
+   75e9a37 with the circuit of each note, which was not committed. With
+   20 um (about 27 kOhm at ff_hot) the stress bench read 2.232 V on XPD1C
+   at ff_hot, with ph1 and ph2 above -0.13 V and ph3 and ph4 above -0.09 V.
+   The crossings read 2.221, 2.288 and 2.213 V at ff_cold_high,
+   ff_hot_rc_low and ss_cold_high. The pull-down now turns on only after
+   the 210 um PMOS has turned off, and the channel charge of that PMOS
+   lifts the floating phase to 2.09 V. The 2.5 us copy under Gear gives the
+   same 2.08 V and 2.13 V across XND2D, so this is circuit behaviour. The
+   pull-down also turns off late as the phase rises, and the crowbar
+   current of the last stage raised the running current of the clock
+   generator from 52.9, 43.5 and 72.1 uA to 336, 119 and 682 uA at tt,
+   ss_cold and ff_hot (clock_phases). The ph1 fall into 16 pF took 2.13,
+   2.19 and 2.25 ns against 1.41, 1.57 and 1.42 ns, past the 2 ns that the
+   last stage is sized for. With the chain at ss_cold the pump delivered
+   36.1 uA into 7.2 V against 37.3 uA and drew 623 uA against 474 uA
+   (pump_drive). The resistors were not kept.
+
+1.17 Wider ph3 and ph4 pull-downs
+   XND3b and XND4b were widened from 5 to 10 um, and the predriver PMOS
+   devices that turn them on (XPD3a and XPD4a) from 2.5 to 5 um. ph3 and
+   ph4 then stayed above -0.11 and -0.10 V at ff_hot, against -0.19 and
+   -0.18 V. ph1 and ph2 were unchanged, and the stress bench read 2.309 V
+   on XPD1D at ff_hot. The crossings read 2.247, 2.300 and 2.228 V. The
+   faster falls of ph3 and ph4 (0.38 against 0.72 ns into 1 pF at tt) trip
+   the sense RC earlier, and the shortest gap fell from 2.10, 2.53 and
+   2.19 ns to 2.06, 2.44 and 2.12 ns at tt, ss_cold and ff_hot
+   (clock_phases). The pump delivered 39.9 uA at ss_cold and drew 497 uA
+   (pump_drive). The change leaves the figure where it was and was not
+   kept.
+
+1.18 Hold devices on the four phases
+   ph1 has been low for half a period when ph2 falls, so the device that
+   must hold it there need not take part in its own edge. Each phase got a
+   hold NMOS beside its last pull-down, four times as wide (160 um on ph1
+   and ph2, 20 um on ph3 and ph4). The hold gate has its own inverter,
+   driven from d1b or d2b for ph1 and ph2 and from s3 or s4 for ph3 and
+   ph4, with a narrow PMOS (2/0.15 um and 0.5/0.15 um) and a wide NMOS, so
+   that the hold device is off before the phase's PMOS turns on.
+
+   ph1 to ph4 then stayed above -0.085, -0.080, -0.048 and -0.043 V at
+   ff_hot, and the whole stress sequence at ff_hot under Gear read 2.079 V,
+   on a standard cell of pump_ctrl, against 2.31 V on XPD1D before (note
+   1.15). The stress bench at the default tolerance read 2.257 V on XNS3B
+   at ff_hot, and 2.555, 2.255 and 2.218 V at the crossings. The hold
+   devices still turned on during the edges into the lumped loads of the
+   clock_phases bench. The ph1 fall into 16 pF took 0.81 against 1.41 ns at
+   tt, the ph3 fall into 1 pF 0.37 against 0.72 ns, and the shortest gap
+   fell to 1.94, 2.45 and 1.91 ns at tt, ss_cold and ff_hot. The running
+   current rose by 38, 34 and 42 uA. With the chain at ss_cold the pump
+   delivered 39.7 uA and drew 529 uA (pump_drive). This version was not
+   kept.
+
+1.19 Hold devices with slow gates
+   The hold gates of note 1.18 were given long PMOS devices (2/0.3 um for
+   ph1 and ph2, 1/1 um for ph3 and ph4), so that each hold device turns on
+   after its phase has crossed half supply. The gaps then came back, but a
+   slow gate floats while its phase falls, and the falling drain of the
+   hold device kicked it to -0.18 V (2.163 V across XPH2A, whole sequence
+   at ff_hot under Gear). An NMOS driven by the phase itself (XNH1c to
+   XNH4c, 6 um on ph1 and ph2, 0.5 um on ph3 and ph4) now holds the gate
+   low until the phase is nearly down. The table below gives the stress
+   figure of the unchanged circuit and of this version, with the device
+   that sets it. The crossings of the unchanged circuit were run on a copy
+   of the stress deck outside the repository, which gives the bench's own
+   figures for the same circuit.
+
+   ==============  =======================  =======================
+   Corner          Unchanged                Hold devices
+   ==============  =======================  =======================
+   tt              2.042 V, XPD1D           2.076 V, XPR1
+   ss_cold         1.920 V, standard cell   1.915 V, standard cell
+   ff_hot          2.318 V, XPD1D           2.246 V, XNS3B
+   ff_cold_high    2.449 V, XPE1            2.582 V, XPE1
+   ff_hot_rc_low   2.305 V, XPD1D           2.231 V, XNS4B
+   ss_cold_high    2.237 V, XPD1D           2.507 V, XPH1A
+   ==============  =======================  =======================
+
+   ph1 to ph4 stay above -0.078, -0.078, -0.053 and -0.053 V at ff_hot, and
+   the last stages are no longer among the worst devices. The whole
+   sequence under Gear reads 2.091 V on XPH1A at ff_hot and 2.126 V on
+   XPH1A at ss_cold_high, where the hold gate still falls to -0.15 V while
+   ph1 falls. In a 2.5 us copy at ss_cold_high under Gear, a 12 um XNH1c
+   lifted the gate by only 8 mV, and a 12 um low-threshold one kept it
+   above -0.11 V but put 2.13 V across XPS1, against 2.09 V in the
+   unchanged circuit. At the default tolerance, the other devices above
+   2.1 V are in the clock logic and the standard cells, whose nodes ring
+   under the trapezoidal rule (note 1.15) and read 2.2 to 2.23 V in the
+   unchanged circuit as well. At ff_cold_high a pclk runt of about 0.3 ns
+   from pump_ctrl makes run1, reset1 and pclk alternate in sign from one
+   time step to the next, and reset1 reads -0.60 V, against -0.47 V in the
+   unchanged circuit.
+
+   The shortest gap is 2.18, 2.59 and 2.21 ns at tt, ss_cold and ff_hot,
+   against 2.10, 2.53 and 2.19 ns, and the slowest edge 1.42, 1.89 and
+   1.41 ns, against 1.41, 1.88 and 1.42 ns (clock_phases). The running
+   current rose by 43, 37 and 49 uA, because the hold gates switch 360 um
+   of gate each cycle. With the chain at ss_cold the pump delivers 40.4 uA
+   against 37.3 uA and draws 534 uA against 474 uA, but the ph1 rise takes
+   0.73 against 0.46 ns and the shortest gap is 2.33 against 2.44 ns
+   (pump_drive). In regulation at 20 uA the supply current rises from 255,
+   293 and 266 uA to 263, 306 and 277 uA at tt, ss_cold and ff_hot, and the
+   efficiency falls from 32.7, 31.5 and 28.6 % to 31.7, 30.2 and 27.4 %
+   (regulation bench). The version costs gap, edge and current with the
+   chain, and it still reads above 2.1 V at two crossings, so it was not
+   kept.
+
 2 Divider and comparator
 ========================
 
