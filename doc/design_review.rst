@@ -459,9 +459,8 @@ figures from ``make flow`` on 2026-12-21.
 
 The landed design was read block by block and its figures were checked
 against their sources, and a set of cases kept apart from the project was
-run on the top cell. The findings on the cost of a whole-circuit run and
-on slow clock edges are listed in the table below, with the runs of
-design notes 4.13 and 4.14.
+run on the top cell. The findings are listed in the table below, with the
+design notes and runs that answer each.
 
 .. list-table::
    :header-rows: 1
@@ -472,6 +471,50 @@ design notes 4.13 and 4.14.
      - Severity
      - Fix or reason for none
      - Covered by
+   * - V1
+     - thin_oxide reads 2.32 V at ff_hot, the supply plus ph1 and ph4
+       pulled 0.32 to 0.34 V below ground, and the cited attempts fixed
+       other devices that broke the same row.
+     - high
+     - Four attempts at the undershoot itself, in 1.8 V devices, none
+       kept: gate resistors in the last ph1 and ph2 pull-downs (2.23 V,
+       phase lifted by the PMOS channel charge, crowbar current up to
+       682 uA), wider ph3 and ph4 pull-downs (2.31 V), and two versions
+       of hold devices on the four phases. The last keeps every phase
+       within 0.08 V of ground and reads 2.09 V at ff_hot under Gear, but
+       at the bench's tolerance the clock logic and standard cells ring to
+       2.25 V, a hold gate reads 2.13 V at ss_cold_high, and it costs
+       37 to 49 uA with the chain (design notes 1.16 to 1.19). The
+       undershoot is within reach, so the row stays open without an
+       out-of-reach entry.
+     - stress bench at ff_hot and at ff_cold_high, ff_hot_rc_low and
+       ss_cold_high after each attempt; clock_phases and pump_drive
+   * - V2
+     - The model printed judged figures from a fallback fit, clipped a
+       negative junction capacitance, and took the comparator's delay
+       limits and a fixed hysteresis.
+     - high
+     - The model_stage_fit row fails a run whose fit fell back, a negative
+       junction capacitance stops the bench, and both model benches
+       measure the comparator's delay and hysteresis at their own corner
+       (design note 6.11). The planted fault boost_pair_on_pump still fails
+       model_headroom by its figure.
+     - model_stage_fit row; model and model_stage at every corner; model
+       pytest cases; the boost_pair_on_pump fault
+   * - V3
+     - At ss_cold the model drove 46.6 uA at 7.2 V against the drawn
+       chain's 37.3 uA, and a high charge per cycle cancelled it.
+     - medium
+     - The stage fixtures lacked the extracted strays of the boosted
+       gates and boost middle nodes (about 8 fF beside 20 fF of gate). The
+       fixtures now carry them and are held at the currents in use, and
+       the model takes 1 + sum alpha from the supply for each coulomb
+       delivered. The drive reads within 6.2 % of the drawn chain's, run
+       in the same bench. The switching part of the supply current still
+       differs by about 20 % at ss_cold and ff_hot and is listed as
+       model_switching_charge (design notes 6.9 and 6.10).
+     - model_drive row and the switching current printed by the model
+       bench at every corner; model sweep run once outside CI
    * - V4
      - A clean-clone CI run took 36.5 minutes and 256.6 CPU minutes on
        8 cores and 100.7 minutes on 2, and the output level and the
@@ -504,3 +547,34 @@ design notes 4.13 and 4.14.
      - clock_edges_window and clock_edges_ripple rows (regulation at
        ss_cold with 3 ns edges); clock_edges_logic row (pump_ctrl_tran at
        every corner with 3 ns edges).
+   * - V6
+     - With en tied high from power-up no flop was cleared, and the
+       discharge latch could come up discharging.
+     - medium
+     - The powerup bench starts the discharge latch, the ready flop and
+       the skip flops in their adverse states. Without a reset, ready was
+       high before regulation at every corner on a 100 us ramp. A power-on
+       reset in 1.8 V devices now holds the logic's en input low until
+       VDD passes one PMOS and one NMOS threshold, with no time constant
+       (design note 3.11). Its clear level on a falling supply, 0.44 V at
+       ff_hot, is listed as por_falling_supply.
+     - powerup_settle and powerup_ready rows at every corner on 200 ns
+       and 100 us ramps; por_release row
+   * - V7
+     - A stress probe on a missing net repeated the previous net's value.
+     - low
+     - Each item is set to a mark before its let, and the stress script
+       fails on an item left at it. The probe test's own bench had such a
+       net, which the change showed (design note 4.16). The probes are
+       made into build/ by every build.
+     - stress pytest cases with a missing net
+   * - V8
+     - The pending list named only the pump pairs' middle nodes, and the
+       lowest pump node and the negative shutdown current were judged by
+       nothing.
+     - low
+     - mim_pair_dc_level names every series stack with the partner
+       leakage that would put 5.0 V on one unit. The pump_node_low row
+       holds the lowest pump node to -0.3 V. The datasheet explains the
+       shutdown figure as the chain's charge returning through XMP3.
+     - pending list; pump_node_low row on the stress bench
