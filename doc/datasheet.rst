@@ -19,12 +19,13 @@ VHV receives a charge packet every half period of the 20 MHz clock. A
 compensated res_xhigh_po divider feeds a hysteretic comparator against the
 1.2 V reference, and the comparator gates the clock at its edges in skip
 mode. A cascoded level-shifting stage pulls VHV to VDD when the pump is
-disabled or discharged. Every circuit is a hand-written SPICE subcircuit on
+disabled or discharged. A power-on reset holds the logic parked until
+the supply is valid. Every circuit is a hand-written SPICE subcircuit on
 the kit's devices, and the control logic is SystemVerilog mapped to
 sky130_fd_sc_hd. The pump chain is drawn, in 107,790 um2.
 
 Unless a table says otherwise, each figure below comes from the clean-clone
-CI run of commit 66502fe on two cores (``make test``, 2026-12-22), and is one of three
+CI run of commit 8f04569 on two cores (``make test``, 2026-12-22), and is one of three
 kinds:
 
 * extracted: the whole circuit with the pump chain extracted from its
@@ -48,7 +49,7 @@ The blocks and their connections are shown below.
 
                 +-----------+  pclk  +-----------+ ph1..ph4 +------------------+
      clk ------>| pump_ctrl |------->| clock_gen |--------->| pump_chain       |
-     en  ------>|  (logic)  |  park  | 4 phases, |          | 2 x (8 stages +  |--+--> vhv
+     en  -por-->|  (logic)  |  park  | 4 phases, |          | 2 x (8 stages +  |--+--> vhv
      dis ------>|           |------->| drivers   |          |    output stage) |  |
      ready <----|           |        +-----------+          +------------------+  |
                 +-----------+                                                     |
@@ -112,13 +113,13 @@ Load capacitance                   50 pF
    ==========================================  ================  =======  =======  =======
    Figure                                      Limit             tt       ss_cold  ff_hot
    ==========================================  ================  =======  =======  =======
-   VHV highest, 0 and 20 uA                    at most 7.8 V     7.695 V  7.683 V  7.710 V
-   VHV lowest, 0 and 20 uA                     at least 7.2 V    7.333 V  7.335 V  7.322 V
+   VHV highest, 0 and 20 uA                    at most 7.8 V     7.710 V  7.704 V  7.724 V
+   VHV lowest, 0 and 20 uA                     at least 7.2 V    7.296 V  7.296 V  7.289 V
    VHV lowest with 30 uA at 7.2 V              at least 7.2 V    7.443 V  7.458 V  7.436 V
-   Regulation error at 20 uA                   at most 4 %       0.59 %   0.55 %   0.67 %
-   Ripple at 20 uA, peak to peak               at most 150 mV    71 mV    48 mV    93 mV
-   Efficiency at 20 uA                         at least 15 %     32.7 %   31.5 %   28.6 %
-   Supply current at 20 uA                     at most 800 uA    255 uA   293 uA   266 uA
+   Regulation error at 20 uA                   at most 4 %       0.60 %   0.55 %   0.66 %
+   Ripple at 20 uA, peak to peak               at most 150 mV    72 mV    48 mV    93 mV
+   Efficiency at 20 uA                         at least 15 %     32.9 %   31.4 %   28.8 %
+   Supply current at 20 uA                     at most 800 uA    253 uA   294 uA   263 uA
    ==========================================  ================  =======  =======  =======
 
    The supply current limit applies at tt. With 3 ns clock edges at
@@ -127,28 +128,35 @@ Load capacitance                   50 pF
 
 5.2 Start-up and power-down
    Start-up runs from a drained chain into 50 pF and 375 kOhm, and
-   power-down from regulation at no load into the 50 pF. All figures in
-   the table below are extracted.
+   power-down from regulation at no load into the 50 pF. Power-up ties en
+   to the supply, which ramps in 200 ns or in 100 us, with the discharge
+   latch, the ready flop and the skip flops started in their adverse
+   states, and gives the worse of the two ramps. All figures in the table
+   below are extracted.
 
    ==========================================  ================  ========  ========  ========
    Figure                                      Limit             tt        ss_cold   ff_hot
    ==========================================  ================  ========  ========  ========
-   Enable to 90 % of the VHV step              at most 10 us     3.75 us   7.58 us   2.83 us
+   Enable to 90 % of the VHV step              at most 10 us     3.76 us   7.51 us   2.83 us
    Enable low to VHV under VDD + 0.5 V         at most 5 us      0.85 us   0.82 us   0.99 us
-   VHV distance from VDD, disabled             at most 100 mV    0.15 mV   0.44 mV   0.10 mV
-   Supply current, disabled                    at most 5 uA      -0.013    -0.048    0.046 uA
+   VHV distance from VDD, disabled             at most 100 mV    0.15 mV   0.36 mV   0.05 mV
+   Supply current, disabled                    at most 5 uA      0.19 uA   0.11 uA   0.38 uA
+   VDD at 1.62 V to VHV in 7.2 to 7.8 V, en    at most 10 us     4.30 us   8.58 us   3.44 us
+   ready before VHV first reaches 7.2 V, en    at most 0.2 V     0.027 V   0.032 V   0.001 V
    ==========================================  ================  ========  ========  ========
 
-   The disabled supply current is that of the circuit alone, the bench's
-   bias source excluded. It reads negative at tt and ss_cold because the
-   pump nodes, left above VDD when the clock stops, are still draining
-   into VHV at the end of the run. VHV then sits 0.1 to 0.5 mV above VDD
-   and returns that charge to the supply through the pull device of the
-   discharge stage (XMP3) at a few tens of nA, more than the parked
-   circuit draws. A powerdown run at tt with the bench's source currents
-   printed (2026-12-22) read -12.8 nA into VDD over the last 2 us, with
-   VHV 0.16 mV above VDD, 4.3 nA through the clock source and under
-   0.1 nA through each other source.
+   The last two rows are the project's own, with en tied high. The
+   disabled supply current is that of the circuit alone, the bench's bias
+   source excluded, and is mostly the power-on reset's 0.15 to 0.27 uA.
+   Part of it is offset, because the pump nodes, left above VDD when the
+   clock stops, are still draining into VHV at the end of the run. VHV
+   then sits 0.05 to 0.4 mV above VDD and returns that charge to the
+   supply through the pull device of the discharge stage (XMP3) at a few
+   tens of nA. Before the reset was added, this made the figure negative
+   at tt and ss_cold. A powerdown run at tt without the reset, with the
+   bench's source currents printed (2026-12-22), read -12.8 nA into VDD
+   over the last 2 us, with VHV 0.16 mV above VDD, 4.3 nA through the
+   clock source and under 0.1 nA through each other source.
 
 5.3 Device ratings
    The stress bench starts a drained chain at no load, toggles en during
@@ -158,13 +166,15 @@ Load capacitance                   50 pF
    ==========================================  ================  =======  =======  =======
    Figure                                      Limit             tt       ss_cold  ff_hot
    ==========================================  ================  =======  =======  =======
-   Highest node voltage                        at most 10.5 V    8.73 V   8.71 V   8.90 V
-   Largest gate-source voltage                 at most 5.5 V     4.27 V   4.80 V   4.21 V
-   Largest voltage across a MIM unit           at most 5.0 V     4.01 V   4.18 V   4.04 V
-   Largest voltage across a 1.8 V device       at most 2.1 V     2.04 V   1.92 V   2.32 V
+   Highest node voltage                        at most 10.5 V    8.73 V   8.72 V   8.92 V
+   Largest gate-source voltage                 at most 5.5 V     4.27 V   4.80 V   4.27 V
+   Largest voltage across a MIM unit           at most 5.0 V     4.02 V   4.18 V   4.03 V
+   Largest voltage across a 1.8 V device       at most 2.1 V     2.04 V   1.85 V   2.32 V
+   Lowest pump node                            at least -0.3 V   0.08 mV  0.07 mV  0.09 mV
    ==========================================  ================  =======  =======  =======
 
-   The last row is the project's own and is not met at ff_hot (section 9).
+   The last two rows are the project's own. The 1.8 V row is not met at
+   ff_hot (section 9).
 
 5.4 Blocks
    The block figures in the table below are schematic, except the pump
@@ -179,50 +189,59 @@ Load capacitance                   50 pF
    Divider tap lag, 0.42 mV/ns ramp            within 20 ns       0.5 ns    -2.9 ns   1.6 ns
    Pump drive at 7.2 V                         at least 31 uA     74.5 uA   37.3 uA   95.8 uA
    pclk edges missed or extra, 3 ns clock      0                  0         0         0
+   Power-on reset release, 1 ms ramp           0.75 to 1.55 V     1.14 V    1.45 V    0.77 V
+   Power-on reset clear, falling supply                           1.12 V    1.43 V    0.44 V
+   Power-on reset supply current                                  0.20 uA   0.15 uA   0.27 uA
    ==========================================  =================  ========  ========  ========
 
-   The last row runs the logic's transistors alone with want held high
+   The pclk row runs the logic's transistors alone with want held high
    for ten clock periods, with a largest step of 0.5 ns, at which a
-   reference with a 0.01 ns step agrees.
+   reference with a 0.01 ns step agrees. The power-on reset rows come from
+   its own bench, and the release row is the project's own.
 
 5.5 Model
    The model holds the pump equation of both chains, the skip-mode duty,
    the supply current at that duty, the ripple and the efficiency. Its
    pump capacitance, node strays, transfer resistance and thresholds come
    from the schematic stages in single-stage benches at the same corner,
-   and the strays of each pump node and phase net from the extracted
-   chain, because the schematic stage carries none. The supply current at
-   20 uA is compared with a short regulation run of the whole circuit in
-   the same bench (extracted), over whole skip cycles from 2.5 to 4.5 us
-   after enable. The figures in the table below are model figures unless
-   marked.
+   whose stages carry the extracted strays of each boosted gate and boost
+   middle node and are held at the currents that a chain carries in use.
+   The strays of each pump node and phase net come from the extracted
+   chain. The comparator's delay and hysteresis are measured at the same
+   corner. The drive at 7.2 V is compared with the pump_drive deck on the
+   drawn chain, and the supply current at 20 uA with a short regulation
+   run of the whole circuit, both in the same bench (extracted). The
+   figures in the table below are model figures unless marked.
 
    ==========================================  ================  ========  ========  ========
    Figure                                      Limit             tt        ss_cold   ff_hot
    ==========================================  ================  ========  ========  ========
    Pump capacitance a stage, both chains                         3.63 pF   3.23 pF   4.05 pF
-   Stray capacitance a pump node, both chains                    292 fF    278 fF    307 fF
-   Open-loop VHV at 31 uA                      over 7.2 V        11.69 V   8.73 V    13.43 V
-   Drive at 7.2 V                                                77.7 uA   46.6 uA   102.2 uA
+   Stray capacitance a pump node, both chains                    305 fF    291 fF    320 fF
+   Open-loop VHV at 31 uA                      over 7.2 V        11.71 V   7.75 V    13.49 V
+   Drive at 7.2 V                                                76.4 uA   35.9 uA   101.8 uA
    Drive at 7.2 V, drawn chain (pump_drive)                      74.5 uA   37.3 uA   95.8 uA
-   Skip duty at 20 uA                                            0.28      0.49      0.21
-   Supply current at 20 uA                                       267 uA    304 uA    260 uA
-   Supply current at 20 uA, extracted                            255 uA    294 uA    266 uA
-   Agreement with the transistors              within 10 %       4.8 %     3.3 %     2.3 %
-   Efficiency at 20 uA                                           31.2 %    30.5 %    29.2 %
-   Packet at 7.5 V                                               37 mV     22 mV     49 mV
-   Ripple at 20 uA, noise estimate included                      83 mV     73 mV     93 mV
+   Drive against the drawn chain               within 10 %       2.4 %     -3.6 %    6.2 %
+   Comparator delay, falling tap, measured                       16.3 ns   15.7 ns   18.5 ns
+   Comparator hysteresis, measured                               2.38 mV   1.73 mV   3.25 mV
+   Skip duty at 20 uA                                            0.29      0.64      0.21
+   Supply current at 20 uA                                       257 uA    317 uA    250 uA
+   Supply current at 20 uA, extracted                            254 uA    294 uA    272 uA
+   Agreement with the transistors              within 10 %       0.8 %     7.8 %     7.9 %
+   Switching part of the supply current                          67 uA     126 uA    62 uA
+   Switching part, extracted                                     65 uA     104 uA    83 uA
+   Efficiency at 20 uA                                           32.5 %    29.2 %    30.3 %
+   Packet at 7.5 V                                               37 mV     17 mV     49 mV
+   Ripple at 20 uA, noise estimate included                      76 mV     51 mV     97 mV
    ==========================================  ================  ========  ========  ========
 
-   The model reads the drive at 7.2 V 4 %, 25 % and 7 % over that of the
-   drawn chain in the pump_drive bench at tt, ss_cold and ff_hot. Its
-   stage fixtures hold their stages near 4 V, but fixtures at 6 V gave
-   45.5 against 45.9 uA at ss_cold in an earlier version of the deck
-   (``signoff sim``, 2026-12-21), so their
-   level is not the cause, and the difference at ss_cold was not traced
-   further. The supply current, which the model is
-   held to, rests mostly on the pumped charge and agrees within 4.9 %.
-   The headroom over the supply and temperature grid is in section 7.4.
+   The switching part of the supply current is Idd - 9 (Iload + Idiv).
+   The model's drive at ss_cold was 25 % over the drawn chain's until the
+   stage benches carried the strays of the boosted gates (metboost design
+   notes, section 6.9). Its switching part still reads 22 % high at
+   ss_cold and 26 % low at ff_hot, and that difference is open (section
+   9). The headroom over the supply and temperature grid is in section
+   7.4.
 
 5.6 Noise
    ngspice has no periodic noise analysis and its devices are silent in
@@ -295,7 +314,7 @@ Load capacitance                   50 pF
    en, dis and want, not by the clock period.
 
 6.3 Start-up and shutdown
-   VHV reaches 90 % of its step 3.75 us after enable at tt and 7.51 us at
+   VHV reaches 90 % of its step 3.76 us after enable at tt and 7.51 us at
    ss_cold, and ready rises at the first trip of the comparator after that
    (section 5.2). After en falls or dis rises, VHV is under VDD + 0.5 V
    within 1 us and rests within 1 mV of VDD.
@@ -328,8 +347,10 @@ Load capacitance                   50 pF
 7.4 Headroom over supply and temperature
    The plot below gives the model's open-loop headroom at 31 uA and its
    efficiency at 20 uA at each process, at 1.62, 1.8 and 1.98 V and at -40,
-   27 and 105 C (``make model-sweep``, model, 2026-12-21). The same figures
-   are tabled in the generated file model_sweep.rst next to this one.
+   27 and 105 C (``make model-sweep``, model, 2026-12-22). The same figures
+   are tabled in the generated file model_sweep.rst next to this one. A
+   line through the three supplies puts zero headroom at 1.57 V at ss and
+   -40 C, 50 mV under the lowest supply.
 
    .. image:: model_sweep.png
 
@@ -388,10 +409,15 @@ run.
 
 * The largest voltage across a 1.8 V device reaches 2.32 V at ff_hot
   against the project's own 2.1 V, because the chain pulls the clock phases
-  below ground. Three recorded attempts did not bring it under, and it is
-  listed as out of reach with that best figure.
-* The middle nodes of the pump pairs of stages 5 to 8 have no DC path, and
-  the kit has no MIM leakage model to show where they settle on silicon.
+  below ground. Four recorded attempts did not bring it under. Hold
+  devices on the phases keep them near ground but cost running current
+  and gap, and the clock logic still reads 2.25 V, so the row stays open.
+* The middle nodes of the series MIM stacks (the pump and boost pairs of
+  stages 5 to 8 and the three-unit boost stacks of the output stages)
+  have no DC path, and the kit has no MIM leakage model to show where
+  they settle on silicon.
+* The model's switching part of the supply current differs from the
+  transistors' by 22 % at ss_cold and 26 % at ff_hot.
 * The default time step flips the kit's skip flops between clock edges now
   and then. The regulation bench runs them as event-driven models, and
   the start-up, power-down and stress benches, which read no ripple, keep

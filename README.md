@@ -7,15 +7,17 @@ interleaved eight-stage Dickson chains with boosted transfer gates are
 clocked by a four-phase non-overlapping clock generator. A compensated
 res_xhigh_po divider feeds a hysteretic comparator that gates the clock in
 skip mode, and a cascoded level-shifting stage pulls VHV back to VDD at
-power-down. Every circuit is a hand-written SPICE subcircuit on the kit's
-devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
+power-down. A power-on reset holds the logic parked until the supply is
+valid, so en may be tied high. Every circuit is a hand-written SPICE
+subcircuit on the kit's devices, and the control logic is SystemVerilog
+mapped to sky130_fd_sc_hd.
 
 ## Block diagram
 
 ```
              +-----------+  pclk  +-----------+ ph1..ph4 +--------------------+
   clk ------>| pump_ctrl |------->| clock_gen |--------->| pump_chain         |
-  en  ------>| (logic)   |  park  | 4 phases, |          | 2 x (8 stages +    |---+--> vhv
+  en  -por-->| (logic)   |  park  | 4 phases, |          | 2 x (8 stages +    |---+--> vhv
   dis ------>|           |------->| drivers   |          |      output stage) |   |
   ready <----|           |        +-----------+          +--------------------+   |
              +-----------+                                                        |
@@ -32,7 +34,7 @@ devices, and the control logic is SystemVerilog mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from
-the clean-clone `make test` run of commit 66502fe on two cores on
+the clean-clone `make test` run of commit 8f04569 on two cores on
 2026-12-22 (signoff 1.6c). The datasheet, `doc/datasheet.rst`, gives the same figures with the
 blocks' own and the model's. The pump chain is
 the netlist extracted from its layout. Every other block is simulated from
@@ -50,39 +52,52 @@ a tight reference chose (design note 4.6).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |-----|-------|----|---------|--------|
-| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.695 V | 7.683 V | 7.710 V |
-| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.333 V | 7.335 V | 7.322 V |
+| VHV highest, 0 and 20 uA, mean + 3 sigma of 5 samples | at most 7.8 V | 7.710 V | 7.704 V | 7.724 V |
+| VHV lowest, 0 and 20 uA, mean - 3 sigma of 5 samples | at least 7.2 V | 7.296 V | 7.296 V | 7.289 V |
 | VHV lowest at 30 uA | at least 7.2 V | 7.443 V | 7.458 V | 7.436 V |
-| Regulation error at 20 uA | at most 4 % | 0.59 % | 0.55 % | 0.67 % |
-| Ripple at 20 uA | at most 150 mV (60 stretch) | 71 mV | 48 mV | 93 mV |
-| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.7 % | 31.5 % | 28.6 % |
-| Supply current at 20 uA | at most 800 uA at tt | 255 uA |  |  |
-| Enable to 90 % of the step | at most 10 us | 3.75 us | 7.58 us | 2.83 us |
+| Regulation error at 20 uA | at most 4 % | 0.60 % | 0.55 % | 0.66 % |
+| Ripple at 20 uA | at most 150 mV (60 stretch) | 72 mV | 48 mV | 93 mV |
+| Efficiency at 20 uA | at least 15 % (25 at tt stretch) | 32.9 % | 31.4 % | 28.8 % |
+| Supply current at 20 uA | at most 800 uA at tt | 253 uA |  |  |
+| Enable to 90 % of the step | at most 10 us | 3.76 us | 7.51 us | 2.83 us |
 | Enable low to VHV < VDD + 0.5 V | at most 5 us | 0.85 us | 0.82 us | 0.99 us |
-| VHV distance from VDD, disabled | at most 100 mV | 0.15 mV | 0.44 mV | 0.10 mV |
-| Shutdown supply current | at most 5 uA | -0.013 uA | -0.048 uA | 0.046 uA |
-| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.73 V | 8.71 V | 8.90 V |
-| Largest gate-source voltage | at most 5.5 V | 4.27 V | 4.80 V | 4.21 V |
-| Largest voltage across a MIM unit | at most 5.0 V | 4.01 V | 4.18 V | 4.04 V |
+| VHV distance from VDD, disabled | at most 100 mV | 0.15 mV | 0.36 mV | 0.05 mV |
+| Shutdown supply current | at most 5 uA | 0.19 uA | 0.11 uA | 0.38 uA |
+| Highest node, any sequence, VHV at 7.8 V | at most 10.5 V | 8.73 V | 8.72 V | 8.92 V |
+| Largest gate-source voltage | at most 5.5 V | 4.27 V | 4.80 V | 4.27 V |
+| Largest voltage across a MIM unit | at most 5.0 V | 4.02 V | 4.18 V | 4.03 V |
 | Comparator delay, 67 uV/ns ramp | 30 / 45 / 20 ns | 16.3 ns | 15.7 ns | 18.5 ns |
 | Comparator delay, 7 mV step | 30 / 45 / 20 ns | 11.5 ns | 11.0 ns | 12.7 ns |
 | Divider tap lag, 25 units, 0.42 mV/ns ramp | within +-20 ns | 0.5 ns | -2.9 ns | 1.6 ns |
 | Merged divider model lag minus the 25 units' | within +-2 ns | -0.05 ns | 0.39 ns | -0.41 ns |
 | Merged divider model DC error minus the 25 units', at VHV | within +-1 mV | 0.13 mV | 0.13 mV | 0.23 mV |
-| Largest voltage across a 1.8 V device (own row) | at most 2.1 V | 2.04 V | 1.92 V | 2.32 V |
+| Largest voltage across a 1.8 V device (own row) | at most 2.1 V | 2.04 V | 1.85 V | 2.32 V |
+| Lowest pump node, any sequence (own row) | at least -0.3 V | 0.08 mV | 0.07 mV | 0.09 mV |
 | Regulation error at 20 uA, 3 ns clock edges (own row) | at most 4 % |  | 0.55 % |  |
 | Ripple at 20 uA, 3 ns clock edges (own row) | at most 150 mV |  | 48 mV |  |
 | pclk edges missing or extra, logic alone, 3 ns clock edges (own row) | 0 | 0 | 0 | 0 |
+| VDD at 1.62 V to VHV in 7.2 to 7.8 V, en tied high, 200 ns and 100 us ramps (own row) | at most 10 us | 4.30 us | 8.58 us | 3.44 us |
+| ready before VHV first reaches 7.2 V, en tied high, both ramps (own row) | at most 0.2 V | 0.027 V | 0.032 V | 0.001 V |
+| Power-on reset release, 1 ms ramp (own row) | 0.75 to 1.55 V | 1.14 V | 1.45 V | 0.77 V |
 
-The stretch goals stand at an efficiency of 32.7 % at tt against 25 %
-(met) and a ripple of 71, 48 and 93 mV against 60 mV (met at ss_cold
+The stretch goals stand at an efficiency of 32.9 % at tt against 25 %
+(met) and a ripple of 72, 48 and 93 mV against 60 mV (met at ss_cold
 only). The regulation runs read the packets per burst of a tight
 reference, where the kit's flops under the default step had added bursts
 of four packets (design notes 4.8 and 4.13). The six rows that the specification wants
 on the extracted pump are met on it at every corner. The project's own
 row on the 1.8 V devices is missed at ff_hot, where the chain pulls the
-clock phases below ground, and stands in `signoff/pending` as out of reach
-after three attempts. At the six crossings of `make crossings`
+clock phases below ground, and stands open in `signoff/pending` after four
+recorded attempts (design notes 1.16 to 1.19). Hold devices on the four
+phases keep them within 0.08 V of ground, but cost 37 to 49 uA of running
+current and gap with the chain, and the clock logic still reads 2.25 V at
+the bench's tolerance, so they were not kept. With en tied high from
+power-up, a power-on reset holds the logic parked until VDD is valid
+(design note 3.11), and the powerup rows hold on a 200 ns and a 100 us
+supply ramp with every deciding latch started in its adverse state. The
+reset adds 22 MOS, so the seeded mismatch samples fall on other devices
+than before, and VHV's lowest point under mismatch moved from 7.322 to
+7.289 V at its worst. At the six crossings of `make crossings`
 (`doc/crossings.rst`, run before the regulation bench took event-driven
 skip flops and not run since), every row of the specification on the regulation
 and stress benches holds, the 1.8 V row misses at the three with a 1.98 V
@@ -91,10 +106,15 @@ in `signoff/pending`).
 
 The model (`metboost/model.py`) takes its pump capacitance, strays,
 transfer resistance and thresholds from single-stage benches at each
-corner and the strays of the drawn chain from its extraction, and adds a
-noise estimate from `.noise`. Its supply current at 20 uA agrees with a
-short regulation run of the whole circuit in the same bench within 4.9 %
-at every corner (4.8 %, 3.3 % and 2.3 % at tt, ss_cold and ff_hot). The
+corner, whose stages carry the extracted strays of the boosted gates, and
+the strays of the drawn chain's pump nodes from its extraction. It takes
+the comparator's delay and hysteresis measured at the same corner, and
+adds a noise estimate from `.noise`. Its drive at 7.2 V is within 6.3 %
+of the drawn chain's, run in the same bench, and its supply current at
+20 uA agrees with a short regulation run of the whole circuit within
+7.9 % at every corner (0.8 %, 7.8 % and 7.9 % at tt, ss_cold and ff_hot).
+Its switching part of the supply current still reads 22 % high at ss_cold
+and 26 % low at ff_hot, and stands open as model_switching_charge. The
 logic's own testbench and reset test run in Icarus on the RTL and the gate
 netlist with no failure and no unknown output, and the kit's stock OpenROAD flow routes it with no violation. The
 planted faults of the model (a boost pair on the pump pin) and of the logic
@@ -102,8 +122,10 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 
 | Row | Limit | Value |
 |-----|-------|-------|
-| Model against transistors, supply current at 20 uA (model bench) | within 10 % | 4.8 %, 3.3 %, 2.3 % at tt, ss_cold, ff_hot |
-| Model open-loop VHV at 31 uA over 7.2 V (own row) | at least 0 V | 4.49 V, 1.53 V, 6.23 V at tt, ss_cold, ff_hot |
+| Model against transistors, supply current at 20 uA (model bench) | within 10 % | 0.8 %, 7.8 %, 7.9 % at tt, ss_cold, ff_hot |
+| Model open-loop VHV at 31 uA over 7.2 V (own row) | at least 0 V | 4.51 V, 0.55 V, 6.29 V at tt, ss_cold, ff_hot |
+| Model drive at 7.2 V against the drawn chain's (own row) | within 10 % | 2.4 %, -3.6 %, 6.2 % at tt, ss_cold, ff_hot |
+| Model stage fit valid (own row) | 1 | 1 at every corner |
 | Logic testbench failures, RTL and gate netlist | 0 | 0 |
 | Unknown outputs after reset | 0 | 0 |
 | Routing, antenna and DRC violations after the flow | 0 | 0 |
@@ -123,11 +145,14 @@ ss_cold took 172 CPU-s against its 3 CPU minutes, but the same work has
 run 2.5 times slower on other days, so the budget stays open in
 `signoff/pending` as cpu_budget.
 
-`signoff run --release` was run on both configurations on 2026-12-21, on
-commit 51b5c4d. pump ends in SIGNOFF PASS. metboost ends in SIGNOFF FAIL on
-its one open row, thin_oxide, because a release admits a row out of reach
-only with an out_of_reach entry in the locked limits. Its three recorded
-attempts are in design notes 1.8, 1.15, and 2.11 with 3.9.
+`signoff run --release` was run on both configurations on 2026-12-22, on
+commit 8f04569, in a clean clone on six of the eight cores beside the
+two-core CI run. pump ends in SIGNOFF PASS. metboost ends in SIGNOFF FAIL
+on its one open row, thin_oxide (2.32 V at ff_hot), with 42 of its 43
+spec items and both planted faults passed. A release admits an open row
+only with an out_of_reach entry, and this row has none, because its four
+recorded attempts show the phase undershoot within reach in 1.8 V
+devices (design notes 1.16 to 1.19).
 
 ![Regulation at tt](doc/regulation_tt.png)
 
