@@ -1383,6 +1383,25 @@ showed them.
    thin-oxide row as before. The probes, about 3000 lines, are now made into build/ by
    every build instead of being committed.
 
+4.17 CI time with the power-up bench
+   A clean-clone .ci/run of commit 4c598aa was run on two of the eight
+   cores (``taskset -c 0,1``), with an empty HOME, CI set and nothing else
+   running. It exited 0 in 3671 s and 6609 CPU-s, that is 61.2 minutes and
+   110.2 CPU minutes, against 32.7 minutes for commit 66502fe (note 4.15)
+   and the 85 minutes that CI must keep before the output level and the
+   negative pump land. The same commit on all 8 cores took 1522 s and
+   7807 CPU-s (25.4 minutes), with values.csv the same byte for byte. An
+   earlier two-core run of commit 8f04569, which differs in documents
+   only, took 4005 s while a release run shared the machine for its first
+   half. Most of the rise is the powerup bench, whose six runs took 95 to
+   655 s each, 1973 s in all, on the two cores. The 100 us ramps cost the
+   most, and the one at ff_hot started last because signoff runs the rows
+   in their order, so on 8 cores it ran alone for its last 11 minutes.
+   The model benches add a pump_drive run and a comparator run at each
+   corner, about 3 CPU minutes, and as much again in the planted fault's
+   run. Placing the powerup rows ahead of the other own rows, with the
+   long ramp first, is the first lever for the next change.
+
 5 Logic flow
 ============
 

@@ -34,7 +34,7 @@ mapped to sky130_fd_sc_hd.
 ## Results
 
 The table below gives the worst figure of each row at each corner, from
-the clean-clone `make test` run of commit 8f04569 on two cores on
+the clean-clone `make test` runs of commits 8f04569 and 4c598aa on two cores on
 2026-12-22 (signoff 1.6c). The datasheet, `doc/datasheet.rst`, gives the same figures with the
 blocks' own and the model's. The pump chain is
 the netlist extracted from its layout. Every other block is simulated from
@@ -132,12 +132,13 @@ planted faults of the model (a boost pair on the pump pin) and of the logic
 | Setup and hold slack, slow corner (ss_n40C_1v60, 5 % derate) | at least 0 ns | 3.497 and 0.947 ns |
 | Setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 4.572 and 0.258 ns |
 
-A clean-clone `.ci/run` of commit 66502fe on two of the eight cores
+A clean-clone `.ci/run` of commit 4c598aa on two of the eight cores
 (`taskset -c 0,1`, as on a 2-core CI machine), with an empty HOME and
-nothing else running, exited 0 in 32.7 minutes and 64.0 CPU minutes,
+nothing else running, exited 0 in 61.2 minutes and 110.2 CPU minutes,
 against the 85 minutes that CI must keep before the output level and the
-negative pump land. On all 8 cores the same commit took 10.5 minutes and
-73.5 CPU minutes with the same figures. The regulation run at tt and 20 uA
+negative pump land. On all 8 cores the same commit took 25.4 minutes and
+130.1 CPU minutes with the same figures. The powerup bench's six runs
+are most of the rise from 32.7 minutes (design note 4.17). The regulation run at tt and 20 uA
 costs 0.83 of that of commit 23e5b33, measured side by side, against the
 0.75 asked, and stands open in `signoff/pending` as regulation_cost
 after three attempts (design note 4.13). A 25 us whole-circuit run at
