@@ -675,6 +675,21 @@ showed them.
    rule of note 1.15, and the worst device of the thin_oxide row is still
    in the clock generator (2.32 V).
 
+3.12 ready dropping after it was set
+   The waveforms of the powerup runs of commit 4c598aa (clean-clone CI,
+   2026-12-22) show ready falling to 0 V after VHV first entered the band,
+   at every corner: two or three times on the 200 ns ramp and 14 to 17
+   times on the 100 us ramp, each time at a falling edge of want. The
+   ready flop takes a constant 1 and is cleared only by run, and run and
+   the reset's output stayed at VDD throughout. The tt run on the 200 ns
+   ramp was repeated to 8 us with trtol 1 and a largest step of 0.5 ns,
+   and ready then stayed high through all 16 falling edges of want after
+   it was set. So this is the held latch of the kit's flop flipping under
+   the default time step (notes 4.8 and 4.14), not the circuit. The
+   powerup_ready row reads ready only until VHV first reaches 7.2 V, so
+   its figure is not touched, but no row judges ready after that in a
+   whole-circuit bench, and the short_phases item lists it.
+
 4 Whole-circuit simulation
 ==========================
 
