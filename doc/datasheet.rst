@@ -86,17 +86,17 @@ ready  output     VDD logic       high once VHV has first reached regulation
 
 The figures of section 5 hold under the conditions below.
 
-=================================  =============================
+=================================  =============================================================
 Condition                          Range
-=================================  =============================
+=================================  =============================================================
 Supply VDD                         1.62 V to 1.98 V
 Temperature                        -40 C to 105 C
 Clock                              20 MHz, 50 % duty, 3 ns edges
 Reference vref                     1.2 V through 10 kOhm or less
-Bias ibias                         1 uA
+Bias ibias                         1 uA, flowing by the reset's release if en is tied high (8.3)
 Load current                       0 to 20 uA, 30 uA at 7.2 V
 Load capacitance                   50 pF
-=================================  =============================
+=================================  =============================================================
 
 5 Electrical characteristics
 ============================
@@ -131,8 +131,10 @@ Load capacitance                   50 pF
    power-down from regulation at no load into the 50 pF. Power-up ties en
    to the supply, which ramps in 200 ns or in 100 us, with the discharge
    latch, the ready flop and the skip flops started in their adverse
-   states, and gives the worse of the two ramps. All figures in the table
-   below are extracted.
+   states, and gives the worse of the two ramps. Its bias is an ideal
+   1 uA source that flows into ibias from the start of the ramp, with no
+   capacitance added on the pin. All figures in the table below are
+   extracted.
 
    ==========================================  ================  ========  ========  ========
    Figure                                      Limit             tt        ss_cold   ff_hot
@@ -377,24 +379,30 @@ Load capacitance                   50 pF
 
 8.2 Turn-on and turn-off
    Raise en with dis low to turn the switch on. VHV reaches 90 % of its
-   step within 10 us at every corner, and ready marks the first time
-   it reaches regulation, so the load may be connected on ready. Drop en,
-   or raise dis, to turn the switch off. VHV then falls under VDD + 0.5 V
-   within 5 us and rests at VDD, not at ground. A switch whose source sits
-   within a threshold of VDD is then off. A switch on a rail lower than
-   VDD keeps VDD on its gate and stays partly on, so it needs its own pull
-   to ground.
+   step within 10 us at every corner, and ready marks the first time it
+   reaches regulation, so the load may be connected on ready. With en tied
+   high from power-up, this holds only with the bias of section 8.3.
+   Drop en, or raise dis, to turn the switch off. VHV then falls under
+   VDD + 0.5 V within 5 us and rests at VDD, not at ground. A switch whose
+   source sits within a threshold of VDD is then off. A switch on a rail
+   lower than VDD keeps VDD on its gate and stays partly on, so it needs
+   its own pull to ground.
 
 8.3 Power-up
    A power-on reset holds the logic parked until VDD passes its release
    level, 0.77 to 1.45 V over the corners, so en may be tied high from
-   power-up. The flops and ready are cleared and the discharge stage
-   starts as after an enable. On supply ramps of 200 ns and 100 us, VHV
-   is within 7.2 to 7.8 V within 10 us of VDD reaching 1.62 V, and ready
-   stays low until then (section 5.2). The reset draws 0.15 to 0.27 uA,
-   which is part of the shutdown current. After a power-down, let VDD
-   fall below 0.4 V before it rises again, because at ff_hot the reset
-   clears the logic only under 0.44 V.
+   power-up if the 1 uA bias already flows into ibias, with no capacitance
+   added on the pin, when VDD passes that level. The flops and ready are
+   cleared and the discharge stage starts as after an enable. With that
+   bias, on supply ramps of 200 ns and 100 us, VHV is within 7.2 to 7.8 V
+   within 10 us of VDD reaching 1.62 V, and ready stays low until then
+   (section 5.2). A bias that is still charging capacitance on its pin
+   when the reset releases, as the output of an on-chip mirror that comes
+   up with VDD may be, can set ready before VHV has risen at the fast
+   corners. With such a source, raise en only after the bias has settled.
+   The reset draws 0.15 to 0.27 uA, which is part of the shutdown current.
+   After a power-down, let VDD fall below 0.4 V before it rises again,
+   because at ff_hot the reset clears the logic only under 0.44 V.
 
 8.4 Output loading
    A DC load beyond 30 uA at 7.2 V takes VHV out of regulation at the slow

@@ -578,3 +578,9 @@ design notes and runs that answer each.
        holds the lowest pump node to -0.3 V. The datasheet explains the
        shutdown figure as the chain's charge returning through XMP3.
      - pending list; pump_node_low row on the stress bench
+   * - V9
+     - An ibias source still charging pin capacitance at reset release can
+       set ready before VHV rises at the fast corners.
+     - medium
+     - Datasheet states the bias under which en may be tied high.
+     - no bench; datasheet sections 8.2 and 8.3

@@ -8,9 +8,10 @@ clocked by a four-phase non-overlapping clock generator. A compensated
 res_xhigh_po divider feeds a hysteretic comparator that gates the clock in
 skip mode, and a cascoded level-shifting stage pulls VHV back to VDD at
 power-down. A power-on reset holds the logic parked until the supply is
-valid, so en may be tied high. Every circuit is a hand-written SPICE
-subcircuit on the kit's devices, and the control logic is SystemVerilog
-mapped to sky130_fd_sc_hd.
+valid, so en may be tied high where the bias already flows (datasheet
+section 8.3). Every circuit is a hand-written SPICE subcircuit on the
+kit's devices, and the control logic is SystemVerilog mapped to
+sky130_fd_sc_hd.
 
 ## Block diagram
 
