@@ -1417,6 +1417,32 @@ showed them.
    run. Placing the powerup rows ahead of the other own rows, with the
    long ramp first, is the first lever for the next change.
 
+4.18 CI time on a slower day
+   Clean-clone .ci/run runs of commit 008f714, with an empty HOME and CI
+   set, were run on 2026-12-22, first on all 8 cores and then on two of
+   them (``taskset -c 0,1``) with nothing else running. Everything that
+   CI runs is as in commit 4c598aa: the commits between change documents
+   and the pending list only. Both exited 0 with the verdicts of 4c598aa,
+   and their two values.csv files are the same byte for byte. The table below
+   sets them beside the runs of note 4.17.
+
+   ==========  =======  ==========  ===========
+   Commit      Cores    Wall        CPU
+   ==========  =======  ==========  ===========
+   4c598aa     2        61.2 min    110.2 min
+   4c598aa     8        25.4 min    130.1 min
+   008f714     2        138.7 min   248.1 min
+   008f714     8        47.1 min    263.5 min
+   ==========  =======  ==========  ===========
+
+   The same work took 2.0 to 2.3 times the CPU, like the kit-cell run of
+   note 4.12 on its slower day, and on two cores CI ran 18.7 minutes past
+   the 120 minutes in which it must end. The powerup run on the 100 us
+   ramp at ff_hot started about 106 minutes into the two-core run and had
+   used 17.4 CPU minutes 17.5 minutes later. The cause of the slower day
+   was not looked into. Nothing was changed for it here: the lever of note
+   4.17 stands, and cpu_budget in signoff/pending records the run.
+
 5 Logic flow
 ============
 

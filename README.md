@@ -139,7 +139,10 @@ nothing else running, exited 0 in 61.2 minutes and 110.2 CPU minutes,
 against the 85 minutes that CI must keep before the output level and the
 negative pump land. On all 8 cores the same commit took 25.4 minutes and
 130.1 CPU minutes with the same figures. The powerup bench's six runs
-are most of the rise from 32.7 minutes (design note 4.17). The regulation run at tt and 20 uA
+are most of the rise from 32.7 minutes (design note 4.17). On a slower
+day the same work, at commit 008f714, took 2.0 to 2.3 times the CPU: 138.7
+minutes on two cores, over the 120 minutes that CI has, and 47.1 minutes
+on eight (design note 4.18). The regulation run at tt and 20 uA
 costs 0.83 of that of commit 23e5b33, measured side by side, against the
 0.75 asked, and stands open in `signoff/pending` as regulation_cost
 after three attempts (design note 4.13). A 25 us whole-circuit run at
